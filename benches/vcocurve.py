@@ -1,0 +1,121 @@
+"""Frequency of clk_out against a list of control voltages, one transient per call."""
+
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+if str(ROOT) not in sys.path:
+    sys.path.insert(0, str(ROOT))
+
+from meas import edges, spiceio  # noqa: E402
+
+T_START = 100e-9
+T_SETTLE = 120e-9
+T_MEASURE = 150e-9
+T_EDGE = 0.1e-9
+MIN_EDGES = 4
+STDCELL = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+
+
+def level_times(count):
+    """Start of each control level and the window in which its edges are read."""
+    starts = T_START + np.arange(count) * (T_SETTLE + T_MEASURE)
+    return starts, starts + T_SETTLE, starts + T_SETTLE + T_MEASURE
+
+
+def control_pwl(vctrls):
+    starts, _, stops = level_times(len(vctrls))
+    points = [(0.0, vctrls[0])]
+    for start, value in zip(starts[1:], vctrls[1:]):
+        points.append((start - T_EDGE, points[-1][1]))
+        points.append((start, value))
+    points.append((stops[-1], vctrls[-1]))
+    return " ".join(f"{t:.4e} {v:.4f}" for t, v in points)
+
+
+def write_deck(path, range_bit, code, vctrls, env):
+    vdd = float(env["SIGNOFF_VDD"])
+    stop = level_times(len(vctrls))[2][-1]
+    bits = {"range": range_bit, "trim1": (code >> 1) & 1, "trim0": code & 1}
+    lines = [
+        f"* vco curve, range {range_bit}, code {code}",
+        f".include {env['SIGNOFF_HEADER']}",
+        f".include {env['SIGNOFF_NETLIST']}",
+        f".include {STDCELL}",
+        "",
+        f"vdda vdda_src 0 pwl(0 0 20n {vdd})",
+        "rdda vdda_src vdda 0.5",
+        "vssa vssa 0 0",
+        "ibias ibias 0 10u",
+        "ribias ibias 0 10meg",
+        "",
+    ]
+    for name, bit in bits.items():
+        lines.append(f"v{name} {name}_src 0 {vdd if bit else 0}")
+        lines.append(f"r{name} {name}_src {name} 1k")
+    lines += [
+        f"vctrl vctrl_src 0 pwl({control_pwl(vctrls)})",
+        "rctrl vctrl_src vctrl 1k",
+        "cw_vctrl vctrl vssa 15f",
+        "",
+        "xbias ibias vdda vdda ib_v2i vdda nbias ncas pbias pcas vdda vssa bias",
+        "xv2i vctrl range trim1 trim0 ivco vpre ib_v2i vdda vssa v2i",
+        "xvco ivco ring vdda vssa vco",
+        "xout ring clk_out vdda vssa outbuf",
+        "cw_ring ring vssa 5f",
+        "xclkbuf_load ring_load ring vdda vssa sg13g2_inv_1",
+        "cload clk_out vssa 200f",
+        "",
+        ".control",
+        "set num_threads=1",
+        "save v(clk_out)",
+        f"tran 0.2n {stop:.4e} uic",
+        "wrdata curve.txt v(clk_out)",
+        "quit",
+        ".endc",
+        ".end",
+    ]
+    path.write_text("\n".join(lines) + "\n")
+
+
+def frequencies(data, count, vdd):
+    """Least-squares frequency of the rising clk_out edges in each level's window."""
+    t, v = data[:, 0], data[:, 1]
+    rising = edges.crossings(t, v, vdd / 2, +1)
+    _, begins, ends = level_times(count)
+    result = []
+    for begin, end in zip(begins, ends):
+        inside = rising[(rising >= begin) & (rising <= end)]
+        if inside.size < MIN_EDGES:
+            raise RuntimeError(f"{inside.size} clk_out edges between {begin:.3e} and {end:.3e} s")
+        result.append(edges.lsq_frequency(inside))
+    return np.array(result)
+
+
+def vco_curve(range_bit, code, vctrls, workdir):
+    """Frequencies in Hz of clk_out at each control voltage, at the corner that signoff sets."""
+    if range_bit not in (0, 1) or code not in range(4):
+        raise ValueError(f"range {range_bit} or code {code} out of range")
+    vctrls = [float(v) for v in vctrls]
+    if not vctrls:
+        raise ValueError("no control voltages")
+    env = os.environ
+    workdir = Path(workdir)
+    workdir.mkdir(parents=True, exist_ok=True)
+    deck = workdir / "curve.sp"
+    write_deck(deck, range_bit, code, vctrls, env)
+    out = workdir / "curve.txt"
+    if out.exists():
+        out.unlink()
+    log = workdir / "curve.log"
+    with open(log, "w") as handle:
+        result = subprocess.run(["ngspice", "-b", deck.name], cwd=workdir, stdout=handle, stderr=subprocess.STDOUT)
+    text = log.read_text(errors="replace")
+    if result.returncode != 0 or "aborted" in text or "rror" in text:
+        raise RuntimeError(f"ngspice failed on {deck}, see {log}")
+    data = spiceio.read_wrdata(out)
+    return frequencies(data, len(vctrls), float(env["SIGNOFF_VDD"]))

@@ -1,0 +1,191 @@
+Design review
+=============
+
+The plan was reviewed before any circuit was drawn, by reviewers who had only the
+requirements and the plan. Each finding below is a failing case worked through the plan,
+with its severity, the fix now in the design (or the reason for none) and the test or run
+that covers it. Where that test belongs to a part that is not built yet, the row says so,
+and the part stands in ``signoff/pending``.
+
+First review (DR1 to DR16)
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 12 26 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - DR1
+     - The first filter was centred on the band tops, the lowest loop gain. At the band
+       bottoms (N = 15 or 30) the sampled loop kept only 30 to 45 degrees.
+     - Blocks pm_low, pm_high
+     - Filter recentred on a 0.63x to 3.0x gain span: R1 4.8 kohm, C1 625 pF,
+       C2 15.6 pF, R3 82 kohm, C3 1.0 pF (analog/filter.sp). V2I degeneration keeps
+       Kvco/N within 1.7x across a band.
+     - pm rows, 16 frequencies a band at every corner. Not built yet: the pm bench comes
+       with the model.
+   * - DR2
+     - Only vpump was preset, so C1 held 0.13 V at release and lock took up to 27 us.
+       A mid-rail switch does not conduct at ss, 1.08 V, -40 C, and rst_n did not hold
+       the PFD.
+     - Blocks lock rows at ss_cold
+     - C1's top plate and vpump are both preset, through switches that conduct at the
+       preset level at ss_cold. rst_n holds the PFD reset and is low for 2 us.
+     - Lock benches print V(C1), vctrl and the preset at release and the lock time; the
+       preset bench; lock rows at every corner.
+   * - DR3
+     - A constant 3.5 uA bleed gave REF too small a lead at N = 15, so the PFD reversed
+       in up to 0.8% of cycles and the mismatch folded noise into spurs.
+     - Degrades spur rows
+     - Timed offset: an 80 ns one-shot from each ref edge gates a 20 uA OFFSET sink
+       (analog/oneshot.sp, analog/cp.sp).
+     - Shortest UP pulse and reversed-cycle count from the model over the spur sweep.
+       Not built yet: the model.
+   * - DR4
+     - The constant bleed also put 30 mV of ripple on vctrl and 2.6% rms period
+       deviation on the 118 MHz output.
+     - Degrades the output clock
+     - The timed offset draws its charge inside the UP pulse's window.
+     - Lock benches print the rms and peak period deviation of the output.
+   * - DR5
+     - The pump stack grew past the 0.33 V available at 1.08 V, 125 C and vpump = 0.75 V.
+     - Blocks cp_mismatch at ss, 125 C
+     - Stack budget 0.21 V at 27 C (source 0.08, cascode 0.08, switch 0.05 V) with
+       tracking cascode bias (analog/bias.sp).
+     - cp bench at both temperature ends at every corner, swept 40 mV past the window.
+   * - DR6
+     - The matching budget took 3.9 mV um as a pair's figure, but the kit draws it for
+       each device.
+     - Degrades cp_mismatch
+     - NMOS sources of 250 um^2 or more, PMOS of 150 um^2 or more, DN through one NMOS
+       pair, every matched device its own instance.
+     - cp_mismatch and its stretch row, 30 samples.
+   * - DR7
+     - Reading UP then DN against vpump with the bleed in the same cell gave 35% false
+       mismatch.
+     - Blocks cp_mismatch
+     - Four states at each vpump (UP, DN, OFFSET, all idle); UP and DN are taken against
+       the idle state.
+     - Unit tests of the mismatch calculation (tests/test_pump.py); cp bench.
+   * - DR8
+     - Undithered words fall into periodic patterns with lines of -12 to -35 dBc.
+     - Blocks spur rows
+     - LFSR dither at the quantizer input, in the RTL and the bit-exact reference.
+     - RTL against the reference (tests/test_logic.py). Spur rows and their measurement
+       tests are not built yet: the model.
+   * - DR9
+     - The kit's Verilog flip-flops never leave reset in Verilator, so a synthesized
+       divider in d_cosim never toggles.
+     - Blocks lock rows once the netlist is co-simulated
+     - Functional cell models written by Yosys from the Liberty at build time. The lock
+       benches fail when they count too few divider edges.
+     - Divider edge count in the lock benches (in place now, on the RTL). The netlist
+       co-simulation is not built yet.
+   * - DR10
+     - With the first filter the modulator's noise alone gave up to 1,090 ppm in the
+       worst 8-cycle window, and x = 0 fell into a limit cycle without dither.
+     - Blocks lock_low at the high-gain corner
+     - Dither; rounded coefficients in the model; bandwidth set by DR13.
+     - Lock rows.
+   * - DR11
+     - The plan's run-time table already reached 213 CPU minutes, and faults on long
+       benches would add up to 160 more.
+     - Degrades the CI aim
+     - A measured CPU table in the README; faults aim at short rows.
+     - The CPU table in the README, from the CI log.
+   * - DR12
+     - With the preset below the lock voltage, acquisition ran upward against the timed
+       offset and missed 0.1% after 24 us; a supply-derived preset swung with VDD.
+     - Blocks lock rows at ss_cold
+     - The preset is a replica of the V2I input at the band-top current, 0 to 0.15 V
+       above the lock voltage, so acquisition runs downward.
+     - Lock benches print the preset, the settled vctrl and their difference.
+   * - DR13
+     - At 1.42x gain the 8-cycle error reached 1,580 ppm over 500 us, and the 34 us bench
+       passed only while the modulator's start-up pattern lasted.
+     - Blocks lock rows in steady operation
+     - Crossover at the lock targets cut to 160 kHz; Kvco/N within 1.4x across corners.
+     - Lock rows; worst 8-cycle window over 1 ms from the model. Not built yet: the
+       model (see R2-1).
+   * - DR14
+     - A one-LSB dither at the modulator input is far too small to break the pattern
+       near x = 1/2.
+     - Blocks spur rows
+     - Dither of about a quarter step at the quantizer input.
+     - RTL against the reference; quantizer-input peak from the logic tests. Spur rows
+       not built yet.
+   * - DR15
+     - Reading lines above the median of neighbouring bins reads noise as spurs.
+     - Blocks spur rows with false failures
+     - Superseded in part by R2-2 and R2-3 below.
+     - Not built yet: the model's spur measurement and its tests.
+   * - DR16
+     - With the OFFSET branch the idle node draws 20 to 40 uA, which a 20 uA follower
+       cannot hold.
+     - Degrades margin
+     - The follower sources 40 uA and sinks 20 uA with margin.
+     - idle_buf row at both temperature ends; the idle_step bench.
+
+Second review (R2-1 to R2-5)
+----------------------------
+
+A second reading of the plan found five more cases. Nothing was simulated for them by the
+review; each was then checked here with the shortest run that shows it, or written into
+the description of the part that is not built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 12 26 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - R2-1
+     - At the permitted 1.4x gain the plan's own figures give 390 ppm rms and 1,230 ppm
+       worst in the 8-cycle error, against the 1,000 ppm limit. The 34 us transient judges
+       only about five separate windows, so it usually passes while the shipped clock
+       misses the limit.
+     - Blocks lock rows in steady operation
+     - The model must run several milliseconds locked at each lock bench's corner and
+       code, and the lock bench fails when that run exceeds 0.1% in any 8-cycle window.
+       The gain ceiling or noise bandwidth is cut until it holds.
+     - Not built yet: the model. Listed in ``signoff/pending``.
+   * - R2-2
+     - Taking pump lines from the difference of a matched and a mismatched run removes
+       any line that both share, such as noise folded by VCO curvature or by the
+       vpump-dependent pump current.
+     - Hides a spur row failure
+     - Lines are read in the complete mismatched run, its complex spectrum averaged over
+       dither seeds aligned to the fractional phase; the difference stays a diagnostic.
+     - Not built yet: the model's spur bench. Listed in ``signoff/pending``.
+   * - R2-3
+     - A line must stand 6 dB above the averaged floor, which at 3x gain near 1 MHz sits
+       near -34 dBc a bin, so a -35 dBc line is never counted.
+     - Hides a spur row failure
+     - Records are lengthened until the averaged floor plus 6 dB is below -50 dBc at
+       every harmonic read, and the bench fails where it is not.
+     - Not built yet: the model's spur bench. Listed in ``signoff/pending``.
+   * - R2-4
+     - A diode-connected replica sources only its bias current, so it cannot bring
+       640 pF to the preset within the 1.8 us of reset; the loop would start about 0.5 V
+       low and climb against the timed offset.
+     - Blocks lock rows
+     - The filter buffers the replica voltage with a driver that sources about 1 mA while
+       rst_n is low and draws nothing after release.
+     - The preset bench prints the filter's error against the preset at 2 us, held by
+       the project's own row preset_settled at every corner; the lock benches print
+       V(C1) and the preset at release.
+   * - R2-5
+     - The spur sweep names no integer ratio. At the band bottoms (N = 15 and 30) the loop
+       gain is about twice that at the tops, so the same modulator line reaches the
+       output 4 to 6 dB stronger.
+     - Hides a spur row failure
+     - The sweep runs all 32 words at the bottom and top of each range (N = 15 and 29,
+       30 and 59) and reports the worst spur and the total of reversed cycles.
+     - Not built yet: the model's spur bench. Listed in ``signoff/pending``.

@@ -1,0 +1,1 @@
+"""Measurements on simulation results of the fracn synthesizer."""

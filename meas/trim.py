@@ -1,0 +1,36 @@
+"""Choice of the coarse-trim code from VCO frequencies at the edges of the control window."""
+
+import math
+
+
+def margin_pct(f_low_edge, f_high_edge, band_low, band_high):
+    """Percent margin of one code: how far f(0.35 V) sits below the band's bottom and
+    f(0.75 V) above its top, whichever is less. Negative when the band is not covered."""
+    values = [float(f_low_edge), float(f_high_edge), float(band_low), float(band_high)]
+    if not all(math.isfinite(v) for v in values):
+        raise ValueError(f"frequencies must be finite: {values}")
+    if not 0 < band_low < band_high:
+        raise ValueError(f"band {band_low} to {band_high} is not a band")
+    if f_low_edge <= 0 or f_high_edge <= 0:
+        raise ValueError(f"frequencies must be positive: {f_low_edge}, {f_high_edge}")
+    below = (band_low - f_low_edge) / band_low
+    above = (f_high_edge - band_high) / band_high
+    return 100.0 * min(below, above)
+
+
+def choose_code(curves, band_low, band_high):
+    """The code with the largest margin, and that margin in percent.
+
+    curves maps each code to its frequencies at 0.35 V and 0.75 V. A tie goes to the
+    lower code."""
+    if not curves:
+        raise ValueError("no codes measured")
+    best = None
+    for code in sorted(curves):
+        pair = list(curves[code])
+        if len(pair) != 2:
+            raise ValueError(f"code {code}: expected two frequencies, got {len(pair)}")
+        margin = margin_pct(pair[0], pair[1], band_low, band_high)
+        if best is None or margin > best[1]:
+            best = (code, margin)
+    return best
