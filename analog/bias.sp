@@ -1,16 +1,19 @@
 * bias: pump reference mirrors, wide-swing cascode gates and 10 uA sinks
 .subckt bias ibias ib_os ib_buf ib_v2i ib_pre nbias ncas pbias pcas vdda vssa
 
+* Fingers stay at 5 um or narrower, because the kit's PSP card gives wrong
+* currents for wider single fingers (an 80 um finger carried 7.5 uA for 20 uA).
+
 * pmos reference, resistor-tapped wide-swing diode
-xmp_ref  aref pbias vdda vdda sg13_lv_pmos w=40u l=4u ng=8 as=12p ad=12p ps=80.6u pd=80.6u   $ UP partner, 160 um^2 for matching, 5 um fingers
+xmp_ref  aref pbias vdda vdda sg13_lv_pmos w=40u l=4u ng=8 as=12p ad=12p ps=80.6u pd=80.6u   $ UP partner, 160 um^2 for matching
 xmp_refc pbias pcas aref vdda sg13_lv_pmos w=40u l=2u ng=8 as=12p ad=12p ps=80.6u pd=80.6u   $ same density as the UP cascode
-xr_pcas  pbias pcas vdda rppd w=0.5u l=25u b=0                                                $ 12.7 k, sets about 0.14 V across xmp_ref
+xr_pcas  pbias pcas vdda rppd w=0.5u l=25u b=0                                                $ 12.8 k, sets about 0.15 V across xmp_ref
 xr_pin   pcas ibias vdda rppd w=0.5u l=2u b=0                                                 $ keeps the bench pin off the pcas net
 
 * nmos master, fed by a copy of the reference
 xmp_cpy  acpy pbias vdda vdda sg13_lv_pmos w=40u l=4u ng=8 as=12p ad=12p ps=80.6u pd=80.6u   $ 10 uA copy, matched to xmp_ref
 xmp_cpyc ncas pcas acpy vdda sg13_lv_pmos w=40u l=2u ng=8 as=12p ad=12p ps=80.6u pd=80.6u    $ cascode, keeps the copy at the reference Vds
-xr_ncas  ncas nbias vssa rppd w=0.5u l=22u b=0                                                $ 11.2 k, sets about 0.15 V across xmn_ref
+xr_ncas  ncas nbias vssa rppd w=0.5u l=36u b=0                                                $ 18 k, sets about 0.22 V across xmn_ref
 xmn_refc nbias ncas bref vssa sg13_lv_nmos w=25u l=2u ng=5 as=7.5p ad=7.5p ps=50.6u pd=50.6u  $ same density as the DN cascode
 xmn_ref  bref nbias vssa vssa sg13_lv_nmos w=25u l=10u ng=5 as=7.5p ad=7.5p ps=50.6u pd=50.6u $ DN partner, 250 um^2 for matching
 

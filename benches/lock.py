@@ -17,6 +17,7 @@ from meas import edges, lock, spiceio, trim  # noqa: E402
 from vcocurve import vco_curve  # noqa: E402
 
 FREF = 4e6
+STDCELL = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 T_RAMP = 0.2e-6
 T_RELEASE = 2e-6
 
@@ -51,8 +52,8 @@ def write_deck(path, case, code, env):
         f".include {env['SIGNOFF_NETLIST']}",
         f".include {ROOT / 'analog' / 'fracn.sp'}",
         f".include {ROOT / 'logic' / 'cosim.sp'}",
-        ".include sg13g2_stdcell.spice",
-        f".model fracn_logic_sim d_cosim simulation=\"{so}\"",
+        f".include {STDCELL}",
+        f".model fracn_logic_sim d_cosim simulation=\"{so}\" delay=100p",
         "",
         "* supplies ramp from zero through their source resistance",
         f"vdda vdda_src 0 pwl(0 0 {T_RAMP} {vdd})",
@@ -87,7 +88,7 @@ def write_deck(path, case, code, env):
     lines += [
         "",
         "xdut vdda vssa vddd vssd ibias ref rst_n range trim1 trim0 clk_out vctrl clk_div div fracn",
-        f"xlogic clk_div lrst {' '.join(n_names)} {' '.join(f_names)} div vddd vssd logic",
+        f"xlogic clk_div lrst {' '.join(n_names)} {' '.join(f_names)} div vddd vssd logic supply={vddd}",
         "cload clk_out 0 200f",
         "",
         ".control",

@@ -13,22 +13,34 @@ if str(ROOT) not in sys.path:
 
 from meas import edges, spiceio  # noqa: E402
 
-T_START = 100e-9
-T_SETTLE = 120e-9
-T_MEASURE = 150e-9
+T_START = 20e-9
+T_SETTLE = 40e-9
 T_EDGE = 0.1e-9
-MIN_EDGES = 4
+MIN_EDGES = 3
 STDCELL = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 
 
-def level_times(count):
+def measure_time(vctrl):
+    """Window for one level: long enough for several periods at the slowest band bottom."""
+    if vctrl < 0.5:
+        return 400e-9
+    return 50e-9 if vctrl < 0.9 else 30e-9
+
+
+def level_times(vctrls):
     """Start of each control level and the window in which its edges are read."""
-    starts = T_START + np.arange(count) * (T_SETTLE + T_MEASURE)
-    return starts, starts + T_SETTLE, starts + T_SETTLE + T_MEASURE
+    starts, begins, ends = [], [], []
+    t = T_START
+    for vctrl in vctrls:
+        starts.append(t)
+        begins.append(t + T_SETTLE)
+        t += T_SETTLE + measure_time(vctrl)
+        ends.append(t)
+    return np.array(starts), np.array(begins), np.array(ends)
 
 
 def control_pwl(vctrls):
-    starts, _, stops = level_times(len(vctrls))
+    starts, _, stops = level_times(vctrls)
     points = [(0.0, vctrls[0])]
     for start, value in zip(starts[1:], vctrls[1:]):
         points.append((start - T_EDGE, points[-1][1]))
@@ -39,7 +51,7 @@ def control_pwl(vctrls):
 
 def write_deck(path, range_bit, code, vctrls, env):
     vdd = float(env["SIGNOFF_VDD"])
-    stop = level_times(len(vctrls))[2][-1]
+    stop = level_times(vctrls)[2][-1]
     bits = {"range": range_bit, "trim1": (code >> 1) & 1, "trim0": code & 1}
     lines = [
         f"* vco curve, range {range_bit}, code {code}",
@@ -47,7 +59,7 @@ def write_deck(path, range_bit, code, vctrls, env):
         f".include {env['SIGNOFF_NETLIST']}",
         f".include {STDCELL}",
         "",
-        f"vdda vdda_src 0 pwl(0 0 20n {vdd})",
+        f"vdda vdda_src 0 {vdd}",
         "rdda vdda_src vdda 0.5",
         "vssa vssa 0 0",
         "ibias ibias 0 10u",
@@ -70,10 +82,13 @@ def write_deck(path, range_bit, code, vctrls, env):
         "xclkbuf_load ring_load ring vdda vssa sg13g2_inv_1",
         "cload clk_out vssa 200f",
         "",
+        "* the operating point leaves the ring balanced, so a short pulse starts it",
+        "ikick ring vssa pwl(0 0 1n 0 1.2n 50u 2n 50u 2.2n 0)",
+        "",
         ".control",
         "set num_threads=1",
         "save v(clk_out)",
-        f"tran 0.2n {stop:.4e} uic",
+        f"tran 0.2n {stop:.4e}",
         "wrdata curve.txt v(clk_out)",
         "quit",
         ".endc",
@@ -82,11 +97,13 @@ def write_deck(path, range_bit, code, vctrls, env):
     path.write_text("\n".join(lines) + "\n")
 
 
-def frequencies(data, count, vdd):
+def frequencies(data, vctrls, vdd):
     """Least-squares frequency of the rising clk_out edges in each level's window."""
+    if data.ndim != 2 or data.shape[1] < 2:
+        raise ValueError("expected time and clk_out columns")
     t, v = data[:, 0], data[:, 1]
     rising = edges.crossings(t, v, vdd / 2, +1)
-    _, begins, ends = level_times(count)
+    _, begins, ends = level_times(vctrls)
     result = []
     for begin, end in zip(begins, ends):
         inside = rising[(rising >= begin) & (rising <= end)]
@@ -118,4 +135,4 @@ def vco_curve(range_bit, code, vctrls, workdir):
     if result.returncode != 0 or "aborted" in text or "rror" in text:
         raise RuntimeError(f"ngspice failed on {deck}, see {log}")
     data = spiceio.read_wrdata(out)
-    return frequencies(data, len(vctrls), float(env["SIGNOFF_VDD"]))
+    return frequencies(data, vctrls, float(env["SIGNOFF_VDD"]))

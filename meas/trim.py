@@ -34,3 +34,29 @@ def choose_code(curves, band_low, band_high):
         if best is None or margin > best[1]:
             best = (code, margin)
     return best
+
+
+def read_curves(path):
+    """Codes and their two frequencies in Hz from a CSV file with the header code,f035_hz,f075_hz."""
+    curves = {}
+    with open(path) as handle:
+        header = handle.readline().strip().replace(" ", "")
+        if header != "code,f035_hz,f075_hz":
+            raise ValueError(f"{path}: unexpected header {header!r}")
+        for number, line in enumerate(handle, 2):
+            if not line.strip():
+                continue
+            fields = line.split(",")
+            if len(fields) != 3:
+                raise ValueError(f"{path}:{number}: expected three fields")
+            try:
+                code = int(fields[0])
+                pair = (float(fields[1]), float(fields[2]))
+            except ValueError:
+                raise ValueError(f"{path}:{number}: not a number in {line.strip()!r}") from None
+            if code in curves:
+                raise ValueError(f"{path}:{number}: code {code} repeated")
+            curves[code] = pair
+    if not curves:
+        raise ValueError(f"{path}: no codes")
+    return curves

@@ -1,0 +1,30 @@
+* filter: passive third-order loop filter with the power-up preset driver
+.subckt filter vpump vctrl vpre rst_n ib_pre vdda vssa
+
+* loop filter
+xr1 vpump c1top vssa rppd w=2u l=36.8u ; R1 4.8 kohm, wide for low contact share
+xc1 c1top vssa cap_cmim w=75u l=75u m=74 ; C1 625 pF, 0.42 mm^2, no matching needed
+xc2 vpump vssa cap_cmim w=75u l=69u m=2 ; C2 15.6 pF
+xr3 vpump vctrl vssa rppd w=0.5u l=159.4u ; R3 82 kohm
+xc3 vctrl vssa cap_cmim w=24.7u l=24.7u ; C3 0.92 pF, the V2I gate and wiring make up 1.0 pF
+cw_c1top c1top vssa 20f ; estimate, C1 array feed
+
+* preset reference, cut off while rst_n is high
+xpen pen rst_n vdda vdda sg13_lv_pmos w=8u l=0.13u ng=2 as=2.4p ad=2.4p ps=17u pd=17u ; full gate drive, small drop at 30 uA
+xpd ib_pre ib_pre pen vdda sg13_lv_pmos w=4u l=1u ng=1 as=1.2p ad=1.2p ps=8.6u pd=8.6u ; takes the 10 uA reference
+xpc nref ib_pre pen vdda sg13_lv_pmos w=8u l=1u ng=2 as=2.4p ad=2.4p ps=17u pd=17u ; 20 uA into the tail reference
+xnref nref nref vssa vssa sg13_lv_nmos w=2u l=1u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u ; tail reference diode
+cw_nref nref vssa 5f ; estimate
+
+* follower around the C1 switch, one stage so C1 is the dominant pole
+xtail tail nref vssa vssa sg13_lv_nmos w=60u l=1u ng=6 as=18p ad=18p ps=121u pd=121u ; 0.6 mA, 30 times the reference, charges 640 pF to 0.75 V in about 0.8 us
+xin1 mir vpre tail vssa sg13_lv_nmos w=80u l=1u ng=8 as=24p ad=24p ps=161u pd=161u ; 1 um long so the unequal drain voltages of the pair cost only a few mV
+xin2 pbus c1top tail vssa sg13_lv_nmos w=80u l=1u ng=8 as=24p ad=24p ps=161u pd=161u ; feedback from C1 itself, so the bus can rise and give the switches full drive
+xld1 mir mir vdda vdda sg13_lv_pmos w=200u l=1u ng=20 as=60p ad=60p ps=401u pd=401u ; wide, so the diode leaves xin1 in saturation at 1.08 V and -40 C
+xld2 pbus mir vdda vdda sg13_lv_pmos w=200u l=1u ng=20 as=60p ad=60p ps=401u pd=401u ; sources up to the full tail current
+cw_pbus pbus vssa 10f ; estimate
+
+* preset switches, PMOS because an NMOS has too little drive at the preset level
+xsw1 c1top rst_n pbus vdda sg13_lv_pmos w=20u l=0.13u ng=4 as=6p ad=6p ps=41u pd=41u ; under 1 kohm at ss, -40 C, 1.08 V
+xsw2 vpump rst_n pbus vdda sg13_lv_pmos w=10u l=0.13u ng=2 as=3p ad=3p ps=21u pd=21u ; under 1 kohm at ss, -40 C, 1.08 V
+.ends filter

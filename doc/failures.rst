@@ -1,0 +1,128 @@
+Design failures
+===============
+
+Each note gives what failed, its cause and the fix. Figures name the run that showed them.
+
+Logic
+-----
+
+Quantizer overload with a quarter-step dither
+   With dither of plus or minus 0.5 in units of y at the quantizer input, the quantizer
+   input reached 8.7 for words near either end of the range (F = 1, 100, 65533), about
+   once in 10^4 samples, in the bit-exact reference. The fed-back error grows to
+   plus or minus 1.5 while the rounded filter's impulse-response 1-norm is about 6.
+   Plus or minus 0.375 still reached 8.5. Fix: dither of plus or minus 0.25, which peaks
+   at 7.48 over 8 words of 400,000 cycles and still turns the periodic patterns of all
+   32 spur-sweep words into noise in the modulator alone.
+
+Limit cycles at x = 0 and x = 1/2 survive the dither
+   F = 32768 (x = 0) still settles into a period-4 pattern (M = 59, 61, 58, 60 at
+   N = 59), and F = 49152 into a period-8 one, in the reference and the RTL. These
+   patterns sit at least 0.5 away from every quantizer threshold, so a dither small
+   enough to avoid overload cannot move them. Not fixed: the lock benches at the mid word
+   see a clean line at fref/4, which two whole periods of an 8-cycle window cancel. The
+   spur-sweep words are not affected. The model's spur bench must recheck it.
+
+vlnggen names the library after the first .v argument
+   With .sv sources vlnggen wrote a hidden file named ``.so``, and ngspice exited 0
+   although the script had stopped. Fix: the top file is linked as ``fracn_logic.v`` and
+   built with ``-sv``, and the make recipe fails when the library is missing.
+
+A rebuilt library kills running simulations
+   Two co-simulations died with a bus error when ``make logic`` rewrote the shared object
+   that they had mapped. Fix: the library is built under another name and renamed into
+   place.
+
+Pump side
+---------
+
+Wide single fingers leave the kit model's range
+   An 80 um single-finger PMOS carried 7.5 uA where 20 uA was expected, and a 50 um NMOS
+   24 uA, in hand DC runs at tt. The PSP card scales wrongly outside its width range.
+   Fix: every device is split into fingers of 5 um or less (``ng``).
+
+Two bias ports on one net
+   The first resistor-tapped reference put ``ibias`` and ``pcas`` on one node, which two
+   ports cannot share. Fix: a 2 um rppd between ``pcas`` and the pin.
+
+Follower stuck off its input
+   The first idle buffer tied two five-transistor amplifiers at one node driving a PMOS
+   output. At ff, 1.32 V, 125 C with 0.35 V in, vidle stuck at 0.49 V, because the node
+   had to rise above the PMOS pair's source; at ss, 1.08 V, 125 C with 0.75 V in, vidle
+   went to 1.02 V, because the PMOS loads starved the NMOS pair. Fix: the PMOS pair's
+   drains fold through NMOS mirrors into one summing mirror, with a resistor tail and a
+   12 kohm pull-down to stay within 14 devices.
+
+PFD nodes leak at 125 C
+   A 1/0.13 um NMOS leaks about 50 nA at ff, 125 C, so a floating PFD node cannot hold
+   for the 125 ns of a reference half period. Fix: static keepers on both internal nodes.
+
+PFD never set
+   The first keepers (0.3/0.5 um) fought the arming path, which then reached only 0.88 V
+   and was discharged at the ref edge before the output could set. Fix: keepers of
+   0.15/1 um and 0.15/2 um.
+
+PFD reset delay and crossing skew
+   The reset delay was first 1.03 ns and the UP, UPB, DN, DNB crossings 65 ps apart, from
+   a weak reset gate driving the delay RC and slow output inverters. Fix: a stronger reset
+   gate, a smaller RC, larger clear devices and output inverters: 339 ps and 29 ps at tt
+   in hand runs. At ss the delay is still 483 to 520 ps and the skew 57 to 66 ps, and at
+   ff_hot the delay is 236 to 242 ps, outside the 250 to 500 ps and 30 ps budgets. Open
+   for the corner work.
+
+DN current slope in soft saturation
+   DN rose 0.8 to 1.3% from vpump = 0.35 to 0.75 V, and at ff_hot 125 C it sat 1.2%
+   above UP (cp bench): the L = 10 um NMOS source at 0.15 V of Vds is in soft
+   saturation, and the reference cascode barely saturated. Fix: the NMOS tap went from
+   11 kohm to 18 kohm, which puts the source at 0.22 V and halves the slope. The worst
+   corner's mean plus three sigma went from 3.36% to 2.84%.
+
+VCO side
+--------
+
+The ring never started
+   The first top netlist left the ``ring`` port unconnected, and the DC operating point
+   leaves a ring balanced. Fix: the port was connected, and the VCO curve deck starts
+   from the operating point and kicks the ring with a short current pulse.
+
+Ring low level stuck near 0.37 V
+   The stage in transition pulled crowbar current through the shared sink. Fix: the sink
+   was raised to three times the stage current, which brings the low level to about
+   0.05 V.
+
+The PMOS clamp of the ceiling never turned on
+   The trim mirror's sum node sits at only 0.17 to 0.45 V, below the PMOS threshold. Fix:
+   the ceiling subtracts the current above 42 uA instead, which gives 301 to 341 MHz at
+   tt (band bench).
+
+First frequency windows read low
+   The first windows read 37 MHz against 70 MHz, because the bias and V2I take about
+   200 ns to settle after the supply ramp. Fix: the curve deck starts from the DC
+   operating point.
+
+Low band missed at 125 C
+   f(0.35 V) was too high at tt, 125 C (low margin -38.8%): the floor current was
+   1.2 uA and the input threshold falls when hot. Fix: a smaller floor, and an offset
+   resistor on Rs from vdda, which also narrowed the corner spread of the current at
+   0.75 V from 2.1 times to about 1.55 times.
+
+C1 reached only 0.47 V at 2 us
+   The preset follower regulated its own output bus, so the PMOS switch had only vpre of
+   gate drive, and C1 ended 205 mV short (preset bench, tt). Fix: the follower's feedback
+   is taken from C1's top plate, which leaves 8 mV.
+
+Preset static error at ss_cold
+   The short-channel pair and mirror of the preset follower saw unequal drain voltages,
+   leaving 27 mV at ss_cold (preset bench). Longer (1 um) devices and wider loads left
+   14.1 mV. Open: a cascode or another topology is needed for a few millivolts.
+
+Output duty cycle 60 to 69%
+   The three-times sink makes the ring fall faster than it rises. Fix: a lower threshold
+   in the first inverter of outbuf and clkbuf, giving 50 to 57% at tt from 36 to 304 MHz.
+
+High band at ss_cold and the ceiling at ff_hot
+   At 42 uA the ring runs at about 280 MHz at ss, -40 C but 420 MHz at ff, 125 C, so one
+   current limit fixed by the reference cannot both reach 240 MHz at ss_cold and stay under
+   400 MHz at ff_hot. The band bench gives a high-band margin of -5.4% at ss_cold, -40 C
+   and a ceiling of 401 MHz at ff_hot, 125 C. Open: it needs a VCO whose frequency per
+   current varies less over corners, or a limit that tracks the VCO.
