@@ -13,7 +13,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
-from meas import edges, lock, spiceio, trim  # noqa: E402
+from meas import lock, spiceio, trim  # noqa: E402
 from vcocurve import vco_curve  # noqa: E402
 
 FREF = 4e6
@@ -49,6 +49,10 @@ def write_deck(path, case, code, env):
     lines = [
         f"* lock {case['name']} at {env['SIGNOFF_CORNER']}",
         f".include {env['SIGNOFF_HEADER']}",
+        "* Every VCO edge into the logic's bridge restarts the integrator at first order, which",
+        "* triples the time points. Trapezoidal steps at reltol 5e-3 bring the run back to about",
+        "* 20 minutes; the loop sets the frequency, so the looser tolerance only adds edge noise.",
+        ".option method=trap reltol=5e-3",
         f".include {env['SIGNOFF_NETLIST']}",
         f".include {ROOT / 'analog' / 'fracn.sp'}",
         f".include {ROOT / 'logic' / 'cosim.sp'}",
@@ -68,7 +72,7 @@ def write_deck(path, case, code, env):
         "ribias ibias 0 10meg",
         "",
         "* 4 MHz reference, 200 ps edges, 100 ohm",
-        "vref ref_src 0 pulse(0 {vdd} 0.3u 0.2n 0.2n 124.8n 250n)".replace("{vdd}", str(vdd)),
+        "vref ref_src 0 pulse(0 {vdd} 0.25u 0.2n 0.2n 124.8n 250n)".replace("{vdd}", str(vdd)),
         "rref ref_src ref 100",
         "",
         "* reset and static controls",
@@ -139,7 +143,8 @@ def main():
     result = lock.evaluate(data, case, vdd)
     if result["div_edges"] < MIN_DIV_EDGES:
         for key, value in result.items():
-            print(f"{key} = {value:.6g}")
+            if np.isfinite(value):
+                print(f"{key} = {value:.6g}")
         raise SystemExit(f"only {result['div_edges']} divider edges after release, expected {MIN_DIV_EDGES} or more")
 
     if mode == "idd":
@@ -148,9 +153,15 @@ def main():
         print(f"div_edges = {result['div_edges']}")
         return
     for key in ("settle_err_pct", "freq_err_ppm", "vpre_release_v", "vctrl_release_v", "c1_release_v",
-                "vctrl_settled_v", "preset_above_lock_v", "lock_time_us", "div_edges", "period_rms_pct",
+                "vctrl_settled_v", "preset_above_lock_v", "div_edges", "period_rms_pct",
                 "period_peak_pct", "analog_ua"):
         print(f"{key} = {result[key]:.6g}")
+
+    # a loop still outside 0.1% in its last window has no lock time to print
+    locked = np.isfinite(result["lock_time_us"])
+    print(f"locked = {int(locked)}")
+    if locked:
+        print(f"lock_time_us = {result['lock_time_us']:.6g}")
 
 
 if __name__ == "__main__":

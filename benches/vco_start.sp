@@ -40,7 +40,7 @@ cw_clk clk_div vssd 10f
 
 .control
 set num_threads=1
-save v(clk_out) v(vctrl) v(vdda)
+save v(clk_out) v(ctrl_src) v(vdda)
 tran 1n 2u uic
 meas tran vsup find v(vdda) at=0.5u
 let lo = 0.1*vsup
@@ -48,6 +48,8 @@ let hi = 0.9*vsup
 meas tran t_low when v(clk_out)=$&lo fall=1
 meas tran t_high when v(clk_out)=$&hi rise=1 td=$&t_low
 meas tran t_end when v(clk_out)=$&lo fall=1 td=$&t_high
-meas tran start_v find v(vctrl) at=$&t_end
+* The ramp source's own level is read, because the vctrl node settles a few hundred
+* nanovolts either side of zero before the ramp starts, and the ring lags it by 1 ns.
+meas tran start_v find v(ctrl_src) at=$&t_end
 .endc
 .end
