@@ -2,7 +2,6 @@
 """Closed-loop lock from power-up: trim search, then the whole synthesizer with the logic in d_cosim."""
 
 import os
-import subprocess
 import sys
 import time
 from pathlib import Path
@@ -14,7 +13,7 @@ sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
 from meas import lock, spiceio, trim  # noqa: E402
-from vcocurve import vco_curve  # noqa: E402
+from vcocurve import run_deck, vco_curve  # noqa: E402
 
 FREF = 4e6
 STDCELL = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
@@ -107,15 +106,6 @@ def write_deck(path, case, code, env):
     path.write_text("\n".join(lines) + "\n")
 
 
-def run_ngspice(deck, workdir):
-    log = workdir / "lock.log"
-    with open(log, "w") as out:
-        result = subprocess.run(["ngspice", "-b", deck.name], cwd=workdir, stdout=out, stderr=subprocess.STDOUT)
-    text = log.read_text(errors="replace")
-    if result.returncode != 0 or "rror" in text and "simulation(s) aborted" in text:
-        raise SystemExit(f"ngspice failed on {deck}, see {log}")
-
-
 def main():
     mode = sys.argv[1] if len(sys.argv) > 1 else ""
     if mode not in CASES:
@@ -136,7 +126,7 @@ def main():
     deck = workdir / "lock.sp"
     write_deck(deck, case, code, env)
     wall = time.time()
-    run_ngspice(deck, workdir)
+    run_deck(deck, workdir / "lock.log")
     print(f"sim_wall_s = {time.time() - wall:.1f}")
 
     data = spiceio.read_wrdata(workdir / "out.txt")

@@ -113,6 +113,15 @@ def frequencies(data, vctrls, vdd):
     return np.array(result)
 
 
+def run_deck(deck, log):
+    """Run one deck in batch mode in its own folder; any error or abort fails."""
+    with open(log, "w") as handle:
+        result = subprocess.run(["ngspice", "-b", deck.name], cwd=deck.parent, stdout=handle, stderr=subprocess.STDOUT)
+    text = log.read_text(errors="replace")
+    if result.returncode != 0 or "aborted" in text or "rror" in text:
+        raise RuntimeError(f"ngspice failed on {deck}, see {log}")
+
+
 def vco_curve(range_bit, code, vctrls, workdir):
     """Frequencies in Hz of clk_out at each control voltage, at the corner that signoff sets."""
     if range_bit not in (0, 1) or code not in range(4):
@@ -128,11 +137,6 @@ def vco_curve(range_bit, code, vctrls, workdir):
     out = workdir / "curve.txt"
     if out.exists():
         out.unlink()
-    log = workdir / "curve.log"
-    with open(log, "w") as handle:
-        result = subprocess.run(["ngspice", "-b", deck.name], cwd=workdir, stdout=handle, stderr=subprocess.STDOUT)
-    text = log.read_text(errors="replace")
-    if result.returncode != 0 or "aborted" in text or "rror" in text:
-        raise RuntimeError(f"ngspice failed on {deck}, see {log}")
+    run_deck(deck, workdir / "curve.log")
     data = spiceio.read_wrdata(out)
     return frequencies(data, vctrls, float(env["SIGNOFF_VDD"]))

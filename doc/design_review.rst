@@ -89,14 +89,18 @@ First review (DR1 to DR16)
      - With the first filter the modulator's noise alone gave up to 1,090 ppm in the
        worst 8-cycle window, and x = 0 fell into a limit cycle without dither.
      - Blocks lock_low at the high-gain corner
-     - Dither; rounded coefficients in the model; bandwidth set by DR13.
-     - Lock rows.
+     - Dither; rounded coefficients in the model; bandwidth set by DR13. The dither had
+       to be cut to a quarter of a step's half (plus or minus 0.25 in units of y) to keep
+       the quantizer input under 8, and x = 0 still falls into a period-4 pattern with it
+       (doc/failures.rst).
+     - Lock rows; RTL against the reference (tests/test_logic.py).
    * - DR11
      - The plan's run-time table already reached 213 CPU minutes, and faults on long
        benches would add up to 160 more.
      - Degrades the CI aim
-     - A measured CPU table in the README; faults aim at short rows.
-     - The CPU table in the README, from the CI log.
+     - A measured CPU table in the README; faults aim at short rows. The lock transients
+       proved far longer than the plan's 10 minutes (see the README and doc/failures.rst).
+     - The CPU table in the README, from the run folders of a whole signoff run.
    * - DR12
      - With the preset below the lock voltage, acquisition ran upward against the timed
        offset and missed 0.1% after 24 us; a supply-derived preset swung with VDD.

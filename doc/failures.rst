@@ -126,3 +126,48 @@ High band at ss_cold and the ceiling at ff_hot
    400 MHz at ff_hot. The band bench gives a high-band margin of -5.4% at ss_cold, -40 C
    and a ceiling of 401 MHz at ff_hot, 125 C. Open: it needs a VCO whose frequency per
    current varies less over corners, or a limit that tracks the VCO.
+
+Whole loop
+----------
+
+The logic's clock bridge triples the time points
+   The first lock_high transient at tt with gear and reltol 1e-4 had not finished after
+   90 minutes. In 1.5 us runs of the whole loop, taking the VCO clock out of the
+   adc_bridge cut the time points from 16,800 to 5,300, with everything else equal: every
+   threshold crossing is an event that restarts the integrator at first order. Fix, for
+   now: the lock decks run trapezoidal steps at reltol 5e-3, which took lock_low 19
+   minutes and lock_high 33 minutes at tt (signoff sim, one thread each). This fix has a
+   cost, described in the next note.
+
+Loose integration adds VCO phase noise
+   An open-loop run of bias, V2I, VCO and output buffer at a fixed 0.571 V (12 us, tt)
+   should give identical periods, because ngspice's devices make no noise in transient.
+   With gear at reltol 1e-4 the period spread was 2.9 ps (19 ppm rms over 2 us windows).
+   With trapezoidal steps at reltol 1e-3 it was 470 ps, with gear at reltol 1e-3 59 ps
+   (337 ppm rms), and with gear at reltol 3e-3 250 ps. Gear at reltol 2e-3 gave 0.6 ps
+   or less at 114, 125 and 254 MHz. The lock decks' trapezoidal steps at reltol 5e-3
+   therefore put a numerical phase noise on the VCO that the loop only partly removes,
+   and the lock benches read the 8-cycle error and the period deviation pessimistically
+   (1.1 to 1.6% rms period deviation against the 0.65% of the hand model). Open: the lock
+   decks need gear at reltol 2e-3 or an equally clean setting within the CI time.
+
+lock_low misses 0.1% at tt
+   Three attempts, each a lock_low run at tt on the schematic with the lock decks'
+   trapezoidal steps at reltol 5e-3:
+
+   1. The planned filter (R1 4.8 kohm, C1 625 pF): 0.151%, freq_err 62 ppm, locked near
+      9 us but with windows of up to 0.15% to the end. The best code (3) gives about
+      430 MHz/V at the lock point, 1.45 times the planned 300 MHz/V.
+   2. R1 cut to 3.2 kohm, two thirds of the gain: 0.162%.
+   3. R1 3.2 kohm with C1 raised to 937 pF, keeping the zero: 0.149%.
+
+   A narrower loop did not help, so the error is not the modulator's noise passing the
+   loop. It matches the numerical VCO phase noise of the previous note. The filter stays
+   as planned, and the row stays in the pending list. lock_high met 0.0977% at tt in the
+   same run as attempt 1.
+
+A start voltage that read below zero
+   vco_start printed -5.4e-7 V at -40 C, because the ring already runs on its floor
+   current before the ramp starts and the vctrl node settles a few hundred nanovolts
+   either side of zero. Fix: the bench reads the ramp source's own level at the first
+   full-swing cycle, which is exactly zero before the ramp starts.
