@@ -27,6 +27,9 @@ def main():
     per_bench = defaultdict(list)
     for bench, run, seconds in spans(spec):
         per_bench[bench].append((run, seconds))
+    for fault in sorted((out / "faults").glob("*/run/spec")):
+        for bench, run, seconds in spans(fault):
+            per_bench[f"{bench} under fault {fault.parent.parent.name}"].append((run, seconds))
     print("| Bench | Runs | Each run (min) | Total (CPU min) |")
     print("|---|---|---|---|")
     total = 0.0

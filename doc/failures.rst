@@ -163,8 +163,15 @@ lock_low misses 0.1% at tt
 
    A narrower loop did not help, so the error is not the modulator's noise passing the
    loop. It matches the numerical VCO phase noise of the previous note. The filter stays
-   as planned, and the row stays in the pending list. lock_high met 0.0977% at tt in the
-   same run as attempt 1.
+   as planned. lock_high met 0.0977% at tt in the same run as attempt 1.
+
+   A fourth run, the planned filter with the lock deck at gear and reltol 2e-3 (signoff
+   sim of lock_low at tt, schematic), met the row: 0.080%, freq_err 27 ppm, lock at
+   11.75 us, and 0.66% rms period deviation, which is the hand model's figure. It took
+   49 minutes against 19, and lock_high would take about 90, which the CI time cannot
+   hold for the 13 lock transients of a whole run. The whole run therefore still uses the
+   fast setting, reads 0.198% at tt, and lists the row as pending until clean integration
+   fits the CI time.
 
 A start voltage that read below zero
    vco_start printed -5.4e-7 V at -40 C, because the ring already runs on its floor
