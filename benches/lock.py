@@ -49,8 +49,8 @@ def write_deck(path, case, code, env):
         f"* lock {case['name']} at {env['SIGNOFF_CORNER']}",
         f".include {env['SIGNOFF_HEADER']}",
         "* Every VCO edge into the logic's bridge restarts the integrator at first order, which",
-        "* triples the time points. Trapezoidal steps at reltol 5e-3 bring the run back to about",
-        "* 20 minutes; the loop sets the frequency, so the looser tolerance only adds edge noise.",
+        "* triples the time points. Trapezoidal steps at reltol 5e-3 bring the run back to 20 to",
+        "* 35 minutes, but they add numerical VCO phase noise, so the 8-cycle error reads high.",
         ".option method=trap reltol=5e-3",
         f".include {env['SIGNOFF_NETLIST']}",
         f".include {ROOT / 'analog' / 'fracn.sp'}",
@@ -119,7 +119,7 @@ def main():
     curves = {}
     for code in range(4):
         curves[code] = vco_curve(case["range_bit"], code, [0.35, 0.75], workdir / f"trim{code}")
-    code, margin = trim.choose_code({c: f for c, f in curves.items()}, *case["band"])
+    code, margin = trim.choose_code(curves, *case["band"])
     print(f"trim_code = {code}")
     print(f"trim_margin_pct = {margin:.3f}")
 
