@@ -15,7 +15,6 @@ sys.path.insert(0, str(ROOT / "benches"))
 from meas import lock, spiceio, trim  # noqa: E402
 from vcocurve import run_deck, vco_curve  # noqa: E402
 
-FREF = 4e6
 STDCELL = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 T_RAMP = 0.2e-6
 T_RELEASE = 2e-6
