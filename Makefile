@@ -1,5 +1,5 @@
 # fracn: build, typical lock and tests
-.PHONY: all lock test clean
+.PHONY: all lock test crossed clean
 
 all: logic
 
@@ -13,6 +13,11 @@ lock: all
 test: all
 	python3 -m pytest -q tests
 	signoff run signoff/fracn.toml
+
+# each short block bench at the crossed corners, outside CI
+CROSSED_BENCHES := cp idle_buf band vco_start preset
+crossed: all
+	for bench in $(CROSSED_BENCHES); do signoff sim benches/crossed.toml $$bench --samples 0 || exit 1; done
 
 clean:
 	rm -rf build
