@@ -7,8 +7,8 @@ include logic/logic.mk
 
 # the main job: both ranges locked at the typical corner
 lock: all
-	signoff sim signoff/fracn.toml lock_low --corner tt
-	signoff sim signoff/fracn.toml lock_high --corner tt
+	signoff sim signoff/fracn.toml lock_low --corner tt --samples 0
+	signoff sim signoff/fracn.toml lock_high --corner tt --samples 0
 
 test: all
 	python3 -m pytest -q tests

@@ -2,6 +2,7 @@
 """Closed-loop lock from power-up: trim search, then the whole synthesizer with the logic in d_cosim."""
 
 import os
+import shutil
 import sys
 import time
 from pathlib import Path
@@ -15,94 +16,63 @@ sys.path.insert(0, str(ROOT / "benches"))
 from meas import lock, spiceio, trim  # noqa: E402
 from vcocurve import run_deck, vco_curve  # noqa: E402
 
-STDCELL = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
-T_RAMP = 0.2e-6
-T_RELEASE = 2e-6
-
 # range, integer, fraction, stop time, band edges
 CASES = {
-    "low": dict(range_bit=0, n_int=29, frac=32768, stop=34e-6, band=(60e6, 120e6)),
-    "high": dict(range_bit=1, n_int=59, frac=32768, stop=34e-6, band=(120e6, 240e6)),
-    "idd": dict(range_bit=1, n_int=60, frac=0, stop=32.25e-6, band=(120e6, 240e6)),
+    "low": dict(range_bit=0, n_int=29, frac=32768, stop=32.5e-6, band=(60e6, 120e6)),
+    "high": dict(range_bit=1, n_int=59, frac=32768, stop=32.5e-6, band=(120e6, 240e6)),
+    "idd": dict(range_bit=1, n_int=60, frac=0, stop=lock.IDD_SPAN[1] + 0.05e-6, band=(120e6, 240e6)),
 }
 
-# least divider edges after release, against about 128 at 4 MHz
+# Integration, chosen on lock_low at tt against gear, reltol 2e-4, xtrtol 7 (doc/failures.rst)
+SETTING = dict(method="gear", reltol=2e-3, xtrtol=1)
+
+# least divider edges after release, against about 120 at 4 MHz
 MIN_DIV_EDGES = 100
 
+# filter values for the printed crossover, at their nominal size
+ICP = 20e-6
+R1 = 4.8e3
 
-def level(bit, supply):
-    return f"pwl(0 0 {T_RAMP} {supply if bit else 0})"
+
+def stdcell_spice():
+    """The kit's standard-cell netlist, which the logic's boundary buffers come from."""
+    if "PDK_ROOT" not in os.environ:
+        raise SystemExit("PDK_ROOT is not set")
+    path = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+    if not path.exists():
+        raise SystemExit(f"missing {path}")
+    return path
 
 
-def write_deck(path, case, code, env):
-    vdd = float(env["SIGNOFF_VDD"])
-    vddd = float(env.get("SIGNOFF_VDDD", vdd))
+def write_params(path, case, code, env, setting):
     so = ROOT / "build" / "logic" / "fracn_logic.so"
     if not so.exists():
         raise SystemExit(f"missing {so}: run make first")
-    n_bits = [(case["n_int"] >> i) & 1 for i in range(5, -1, -1)]
-    f_bits = [(case["frac"] >> i) & 1 for i in range(15, -1, -1)]
-    n_names = [f"n_int{i}" for i in range(5, -1, -1)]
-    f_names = [f"frac{i}" for i in range(15, -1, -1)]
+    words = {f"n{i}": (case["n_int"] >> i) & 1 for i in range(6)}
+    words |= {f"f{i}": (case["frac"] >> i) & 1 for i in range(16)}
+    vdd = float(env["SIGNOFF_VDD"])
     lines = [
-        f"* lock {case['name']} at {env['SIGNOFF_CORNER']}",
+        f"* lock {case['name']} at {env['SIGNOFF_CORNER']}, trim code {code}",
         f".include {env['SIGNOFF_HEADER']}",
-        "* Every VCO edge into the logic's bridge restarts the integrator at first order, which",
-        "* triples the time points. Trapezoidal steps at reltol 5e-3 bring the run back to 20 to",
-        "* 35 minutes, but they add numerical VCO phase noise, so the 8-cycle error reads high.",
-        ".option method=trap reltol=5e-3",
         f".include {env['SIGNOFF_NETLIST']}",
         f".include {ROOT / 'analog' / 'fracn.sp'}",
         f".include {ROOT / 'logic' / 'cosim.sp'}",
-        f".include {STDCELL}",
+        f".include {stdcell_spice()}",
         f".model fracn_logic_sim d_cosim simulation=\"{so}\" delay=100p",
-        "",
-        "* supplies ramp from zero through their source resistance",
-        f"vdda vdda_src 0 pwl(0 0 {T_RAMP} {vdd})",
-        "rdda vdda_src vdda 0.5",
-        f"vddd vddd_src 0 pwl(0 0 {T_RAMP} {vddd})",
-        "rddd vddd_src vddd 0.5",
-        "vssa vssa 0 0",
-        "vssd vssd 0 0",
-        "",
-        "* bias from the bench: 10 uA with 10 Mohm across",
-        f"ibias ibias 0 pwl(0 0 {T_RAMP} 10u)",
-        "ribias ibias 0 10meg",
-        "",
-        "* 4 MHz reference, 200 ps edges, 100 ohm",
-        "vref ref_src 0 pulse(0 {vdd} 0.25u 0.2n 0.2n 124.8n 250n)".replace("{vdd}", str(vdd)),
-        "rref ref_src ref 100",
-        "",
-        "* reset and static controls",
-        f"vrst rst_src 0 pwl(0 0 {T_RELEASE} 0 {T_RELEASE + 0.1e-9} {vdd})",
-        "rrst rst_src rst_n 100",
-        f"vrange range_src 0 {level(case['range_bit'], vdd)}",
-        "rrange range_src range 1k",
-        f"vtrim1 trim1_src 0 {level((code >> 1) & 1, vdd)}",
-        "rtrim1 trim1_src trim1 1k",
-        f"vtrim0 trim0_src 0 {level(code & 1, vdd)}",
-        "rtrim0 trim0_src trim0 1k",
-        f"vlogic_rst lrst_src 0 pwl(0 0 {T_RELEASE} 0 {T_RELEASE + 0.1e-9} {vddd})",
-        "rlogic_rst lrst_src lrst 100",
-    ]
-    for name, bit in zip(n_names + f_names, n_bits + f_bits):
-        lines.append(f"v{name} {name} 0 {level(bit, vddd)}")
-    lines += [
-        "",
-        "xdut vdda vssa vddd vssd ibias ref rst_n range trim1 trim0 clk_out vctrl clk_div div fracn",
-        f"xlogic clk_div lrst {' '.join(n_names)} {' '.join(f_names)} div vddd vssd logic supply={vddd}",
-        "cload clk_out 0 200f",
-        "",
-        ".control",
-        "set num_threads=1",
-        "save v(clk_out) v(vctrl) v(div) v(xdut.vpre) v(xdut.vpump) v(xdut.xflt.c1top) i(vdda)",
-        f"tran 1n {case['stop']}",
-        "wrdata out.txt v(clk_out) v(vctrl) v(div) v(xdut.vpre) v(xdut.vpump) v(xdut.xflt.c1top) i(vdda)",
-        "quit",
-        ".endc",
-        ".end",
+        f".option method={setting['method']} reltol={setting['reltol']}",
+        f".param vdd={vdd} vddd={float(env.get('SIGNOFF_VDDD', vdd))}",
+        f".param range_bit={case['range_bit']} trim1={(code >> 1) & 1} trim0={code & 1}",
+        ".param " + " ".join(f"{name}={bit}" for name, bit in words.items()),
+        f".param tstop={case['stop']:.4e} xtrtol={setting['xtrtol']}",
+        ".csparam tstop=tstop xtrtol=xtrtol",
     ]
     path.write_text("\n".join(lines) + "\n")
+
+
+def kvco(range_bit, code, vctrl, workdir):
+    """VCO gain in Hz/V at the settled control voltage, from 20 mV either side."""
+    low, high = vco_curve(range_bit, code, [vctrl - 0.02, vctrl + 0.02], workdir)
+    return (high - low) / 0.04
 
 
 def main():
@@ -122,10 +92,10 @@ def main():
     print(f"trim_code = {code}")
     print(f"trim_margin_pct = {margin:.3f}")
 
-    deck = workdir / "lock.sp"
-    write_deck(deck, case, code, env)
+    shutil.copy(ROOT / "benches" / "lock.sp", workdir / "lock.sp")
+    write_params(workdir / "lock.params", case, code, env, SETTING)
     wall = time.time()
-    run_deck(deck, workdir / "lock.log")
+    run_deck(workdir / "lock.sp", workdir / "lock.log")
     print(f"sim_wall_s = {time.time() - wall:.1f}")
 
     data = spiceio.read_wrdata(workdir / "out.txt")
@@ -137,9 +107,10 @@ def main():
         raise SystemExit(f"only {result['div_edges']} divider edges after release, expected {MIN_DIV_EDGES} or more")
 
     if mode == "idd":
-        print(f"analog_ua = {result['analog_ua']:.2f}")
-        print(f"freq_err_ppm = {result['freq_err_ppm']:.2f}")
-        print(f"div_edges = {result['div_edges']}")
+        if result["idd_freq_err_pct"] > 0.1:
+            raise SystemExit(f"the output is {result['idd_freq_err_pct']:.3f}% off 240 MHz where the current is read")
+        for key in ("analog_ua", "idd_freq_err_pct", "div_edges"):
+            print(f"{key} = {result[key]:.6g}")
         return
     for key in ("settle_err_pct", "freq_err_ppm", "vpre_release_v", "vctrl_release_v", "c1_release_v",
                 "vctrl_settled_v", "preset_above_lock_v", "div_edges", "period_rms_pct",
@@ -151,6 +122,12 @@ def main():
     print(f"locked = {int(locked)}")
     if locked:
         print(f"lock_time_us = {result['lock_time_us']:.6g}")
+
+    # loop gain at the settled control voltage
+    gain = kvco(case["range_bit"], code, result["vctrl_settled_v"], workdir / "kvco")
+    n_ratio = case["n_int"] + case["frac"] / 65536
+    print(f"kvco_mhz_per_v = {gain / 1e6:.4g}")
+    print(f"crossover_khz = {ICP * R1 * gain / (2 * np.pi * n_ratio) / 1e3:.4g}")
 
 
 if __name__ == "__main__":

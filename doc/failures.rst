@@ -130,14 +130,18 @@ High band at ss_cold and the ceiling at ff_hot
 Whole loop
 ----------
 
-The logic's clock bridge triples the time points
+XSPICE devices triple the time points
    The first lock_high transient at tt with gear and reltol 1e-4 had not finished after
    90 minutes. In 1.5 us runs of the whole loop, taking the VCO clock out of the
-   adc_bridge cut the time points from 16,800 to 5,300, with everything else equal: every
-   threshold crossing is an event that restarts the integrator at first order. Fix, for
-   now: the lock decks run trapezoidal steps at reltol 5e-3, which took lock_low 19
-   minutes and lock_high 33 minutes at tt (signoff sim, one thread each). This fix has a
-   cost, described in the next note.
+   adc_bridge cut the time points from 16,800 to 5,300, which was first read as the
+   bridge's events restarting the integrator. The cause is elsewhere: ngspice lowers
+   trtol from 7 to 1 for the whole circuit as soon as it holds any XSPICE device (every
+   lock log says "Reducing trtol to 1 for xspice 'A' devices"), and removing the bridge
+   removed the last such device. ``set xtrtol=N`` in the control section overrides it.
+   The lock decks first ran trapezoidal steps at reltol 5e-3 to fit the CI time, which
+   took lock_low 19 minutes and lock_high 33 minutes at tt (signoff sim, one thread
+   each). That setting had a cost, described in the next note, and the setting that
+   replaces it is chosen in the note "Lock deck integration chosen against a reference".
 
 Loose integration adds VCO phase noise
    An open-loop run of bias, V2I, VCO and output buffer at a fixed 0.571 V (12 us, tt)

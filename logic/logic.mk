@@ -4,7 +4,8 @@ LOGIC_RTL := logic/sdm.sv logic/mmd.sv logic/fracn_logic.sv
 LOGIC_BUILD := build/logic
 VERILATOR ?= verilator
 NGSPICE ?= ngspice
-VLNGGEN ?= /usr/local/share/ngspice/scripts/vlnggen
+# vlnggen ships with ngspice, under share/ngspice/scripts beside its bin folder
+VLNGGEN ?= $(abspath $(dir $(shell command -v $(NGSPICE)))/../share/ngspice/scripts/vlnggen)
 
 .PHONY: logic logic-lint
 
@@ -22,6 +23,7 @@ $(LOGIC_BUILD)/lint.ok: $(LOGIC_RTL)
 # recipe checks for the library itself. The library is replaced by a rename, never
 # rewritten in place, because a running ngspice that has it mapped dies with a bus error.
 $(LOGIC_BUILD)/fracn_logic.so: $(LOGIC_BUILD)/lint.ok logic/logic.mk
+	test -f $(VLNGGEN) || (echo "missing vlnggen: $(VLNGGEN)"; exit 1)
 	rm -rf $(LOGIC_BUILD)/cosim
 	mkdir -p $(LOGIC_BUILD)/cosim
 	ln -s $(abspath logic/fracn_logic.sv) $(LOGIC_BUILD)/cosim/fracn_logic.v

@@ -9,9 +9,12 @@ RELEASE = 2e-6
 LIMIT = 1e-3
 WINDOW = 8 / FREF
 STEP = 1 / FREF
-# reference cycles 97 to 128, counted from power-up
-SPAN = (96 / FREF, 128 / FREF)
+# reference cycles 97 to 128, counted from the bench's first rising ref edge
+FIRST_REF_EDGE = 0.25e-6
+SPAN = (FIRST_REF_EDGE + 96 / FREF, FIRST_REF_EDGE + 128 / FREF)
 SETTLE_FROM = 24e-6
+# supply current bench: 8 reference cycles, once locked at 240 MHz
+IDD_SPAN = (FIRST_REF_EDGE + 80 / FREF, FIRST_REF_EDGE + 88 / FREF)
 
 COLUMNS = ("clk_out", "vctrl", "div", "vpre", "vpump", "c1", "idda")
 
@@ -61,13 +64,13 @@ def evaluate(data, case, vdd):
     target = FREF * (case["n_int"] + case["frac"] / 65536)
     out_edges = edges.crossings(t, v["clk_out"], vdd / 2, +1)
     div_edges = edges.crossings(t, v["div"], vdd / 2, +1)
-    result = {
-        "div_edges": int(np.sum(div_edges > RELEASE)),
-        "analog_ua": -1e6 * _mean(t, v["idda"], *SPAN),
-        "freq_err_ppm": 1e6 * abs(edges.frequency_between(out_edges, *SPAN) / target - 1),
-    }
+    result = {"div_edges": int(np.sum(div_edges > RELEASE))}
     if case["name"] == "idd":
+        result["analog_ua"] = -1e6 * _mean(t, v["idda"], *IDD_SPAN)
+        result["idd_freq_err_pct"] = 100 * abs(edges.frequency_between(out_edges, *IDD_SPAN) / target - 1)
         return result
+    result["analog_ua"] = -1e6 * _mean(t, v["idda"], *SPAN)
+    result["freq_err_ppm"] = 1e6 * abs(edges.frequency_between(out_edges, *SPAN) / target - 1)
     worst, _ = edges.worst_window_error(out_edges, target, SETTLE_FROM, stop, WINDOW, STEP)
     settled = _mean(t, v["vctrl"], *SPAN)
     rms, peak = edges.period_deviation(out_edges, *SPAN)

@@ -108,6 +108,23 @@ def test_rounded_ntf_near_target():
     assert np.max(np.abs(20 * np.log10(np.abs(response[upper]) / np.abs(target[upper])))) < 0.2
 
 
+@pytest.mark.parametrize("frac", [5000, 12345, 40000])
+def test_output_spectrum_follows_rounded_ntf(frac):
+    # The shaped error y - x is |NTF|^2 times a white quantizer error of step 2 (variance 1/3,
+    # one-sided density 2/3 a unit of fref), band by band from 0.01 fref to fref/2.
+    record = reference.run(40, frac, 1 << 16)
+    error = record.y - (2 * frac / 65536 - 1)
+    frequency, density = signal.welch(error, nperseg=1024, window="hann")
+    _, response = signal.freqz(*reference.rounded_ntf(), worN=2 * np.pi * frequency)
+    edges = [0.01, 0.03, 0.06, 0.1, 0.2, 0.3, 0.5]
+    levels = []
+    for low, high in zip(edges[:-1], edges[1:]):
+        band = (frequency >= low) & (frequency < high)
+        levels.append(10 * np.log10(density[band].mean() / np.mean(np.abs(response[band]) ** 2)))
+    print(f"frac {frac}: density over |NTF|^2 by band (dB) {np.round(levels, 2)}")
+    assert np.all(np.abs(np.array(levels) - 10 * np.log10(2 / 3)) < 1.0)
+
+
 # RTL against the reference
 
 def run_testbench(n_int, frac, cycles):
@@ -136,9 +153,10 @@ def compare(n_int, frac, cycles):
     expected = reference.run(n_int, frac, cycles)
 
     assert periods.tolist() == expected.m.tolist()
-    count = min(len(steps), cycles)
-    assert steps[:count, 0].tolist() == expected.y[:count].tolist()
-    assert np.array_equal(steps[:count, 1], np.round(expected.quantizer_input[:count] * reference.ONE))
+    # the modulator steps once more than the divider closes periods before the bench stops
+    assert len(steps) == cycles + 1
+    assert steps[:cycles, 0].tolist() == expected.y.tolist()
+    assert np.array_equal(steps[:cycles, 1], np.round(expected.quantizer_input * reference.ONE))
 
 
 @pytest.mark.parametrize("n_int", [15, 60])
@@ -153,6 +171,12 @@ def test_rtl_random_words():
         n_int = int(generator.integers(15, 61))
         frac = int(generator.integers(0, 65536))
         compare(n_int, frac, 400)
+
+
+@pytest.mark.parametrize("n_int, frac, modulus, cycles", [(15, 997, 12, 1100), (60, 22931, 64, 2200)])
+def test_rtl_reaches_the_modulus_ends(n_int, frac, modulus, cycles):
+    assert modulus in reference.run(n_int, frac, cycles).m
+    compare(n_int, frac, cycles)
 
 
 def test_rtl_long_run():

@@ -1,3 +1,4 @@
+import sys
 import numpy as np
 import pytest
 
@@ -53,3 +54,13 @@ def test_bad_input_raises():
         margins(freq, spoiled)
     with pytest.raises(ValueError):
         margins(freq[:40], loop[:40])
+
+
+def test_two_pole_case_matches_its_generator():
+    sys.path.insert(0, str(CASES))
+    from loopbreak_two_pole import two_pole_loop
+
+    frequency, loop = two_pole()
+    expected_frequency, expected = two_pole_loop()
+    assert np.allclose(frequency, expected_frequency, rtol=1e-7)
+    assert np.allclose(loop, expected, rtol=1e-6, atol=1e-12)
