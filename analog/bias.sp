@@ -27,7 +27,14 @@ xmn_v2ic ib_v2i ncas sv2i vssa sg13_lv_nmos w=25u l=2u ng=5 as=7.5p ad=7.5p ps=5
 xmn_pre  spre nbias vssa vssa sg13_lv_nmos w=25u l=10u ng=5 as=7.5p ad=7.5p ps=50.6u pd=50.6u  $ copy of xmn_ref
 xmn_prec ib_pre ncas spre vssa sg13_lv_nmos w=25u l=2u ng=5 as=7.5p ad=7.5p ps=50.6u pd=50.6u $ cascode like xmn_refc
 
-* wire load, estimate
+* wire loads, estimates
 cw_nbias nbias vssa 10f
 cw_pbias pbias vssa 10f
+cw_aref  aref vssa 5f
+cw_acpy  acpy vssa 5f
+cw_bref  bref vssa 5f
+cw_sos   sos vssa 3f
+cw_sbuf  sbuf vssa 3f
+cw_sv2i  sv2i vssa 3f
+cw_spre  spre vssa 3f
 .ends bias

@@ -24,4 +24,10 @@ cw_pbias pbias vssa 5f
 cw_pcas  pcas vssa 5f
 cw_nbias nbias vssa 5f
 cw_ncas  ncas vssa 5f
+cw_aup   aup vssa 10f  $ source array to cascode array
+cw_sup   sup vssa 10f  $ cascode array to the switch pair
+cw_bdn   bdn vssa 10f
+cw_sdn   sdn vssa 10f
+cw_bos   bos vssa 10f
+cw_sos   sos vssa 10f
 .ends cp

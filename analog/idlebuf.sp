@@ -27,4 +27,13 @@ xr_pull  vidle vssa vssa rppd w=0.5u l=24u b=0                                  
 * compensation
 xc_comp  drive zc cap_cmim w=24u l=24u                                                                 $ Miller capacitor, 0.86 pF
 xr_zero  zc vidle vssa rppd w=0.5u l=14u b=0                                                          $ 7 k, puts the zero near the unity-gain frequency
+
+* wire loads, estimates
+cw_sp    sp vssa 4f
+cw_sn    sn vssa 3f
+cw_dpf   dpf vssa 3f
+cw_dpp   dpp vssa 3f
+cw_sum   sum vssa 5f
+cw_drive drive vssa 5f
+cw_zc    zc vssa 2f
 .ends idlebuf

@@ -26,4 +26,11 @@ xmp_r1   rst rst_n vdda vdda sg13_lv_pmos w=1u l=0.13u ng=1 as=0.3p ad=0.3p ps=2
 xmp_r2   rst ib_os vdda vdda sg13_lv_pmos w=1u l=0.13u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u        $ threshold detector on the ramp
 xmn_r1   rst ib_os rn vssa sg13_lv_nmos w=1u l=0.13u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u          $ threshold detector on the ramp
 xmn_r2   rn rst_n vssa vssa sg13_lv_nmos w=1u l=0.13u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u         $ series with xmn_r1
+
+* wire loads, estimates
+cw_oa1 oa1 vssa 1f
+cw_oa  oa vssa 2f
+cw_ob  ob vssa 1f
+cw_rst rst vssa 2f
+cw_rn  rn vssa 1f
 .ends oneshot

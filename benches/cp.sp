@@ -1,15 +1,23 @@
 * cp: pump currents against vpump in the four steering states
 
-* bias and the real follower on the idle node
+* bias, with the one-shot, filter and V2I taking its sinks
 ibias ibias 0 10u
 xbias ibias ib_os ib_buf ib_v2i ib_pre nbias ncas pbias pcas vdda 0 bias
+vrst rst_src 0 {vdd}
+rrst rst_src rst_n 1k
+vref ref_src 0 0
+rref ref_src ref 1k
+xone ref rst_n os_off os_offb ib_os vdda 0 oneshot
+cw_os_off os_off 0 8f
+cw_os_offb os_offb 0 8f
+xflt vpump vctrl vpre rst_n ib_pre vdda 0 filter
+* ivco goes to vdda, the ring adds nothing to the bias load
+xv2i vctrl 0 0 0 vdda vpre ib_v2i vdda 0 v2i
+cw_vpump vpump 0 20f
+
+* the real follower on the idle node
 xbuf vpump vidle vidle ib_buf vdda 0 idlebuf
 cw_vidle vidle 0 20f
-
-* sinks that the other blocks would draw
-vos ib_os 0 0.6
-vv2i ib_v2i 0 0.6
-vpre ib_pre 0 0.6
 
 xcp up upb dn dnb off offb vpump vidle nbias ncas pbias pcas vdda 0 cp
 vp vpump 0 0.55
@@ -28,6 +36,12 @@ rdn  dn_s dn 1k
 rdnb dnb_s dnb 1k
 rof  off_s off 1k
 rofb offb_s offb 1k
+cw_up up 0 8f
+cw_upb upb 0 8f
+cw_dn dn 0 8f
+cw_dnb dnb 0 8f
+cw_off off 0 8f
+cw_offb offb 0 8f
 
 .csparam vhigh={vdd}
 

@@ -1,11 +1,21 @@
 * idle_step: idle node after UP is steered to vpump for 40 ns
 
+vdda vdda 0 {vdd}
+
+* bias, with the one-shot, filter and V2I taking its sinks
 ibias ibias 0 10u
 xbias ibias ib_os ib_buf ib_v2i ib_pre nbias ncas pbias pcas vdda 0 bias
-vos ib_os 0 0.6
-vv2i ib_v2i 0 0.6
-vpre ib_pre 0 0.6
-vdda vdda 0 {vdd}
+vrst rst_src 0 {vdd}
+rrst rst_src rst_n 1k
+vref ref_src 0 0
+rref ref_src ref 1k
+xone ref rst_n os_off os_offb ib_os vdda 0 oneshot
+cw_os_off os_off 0 8f
+cw_os_offb os_offb 0 8f
+xflt vpump vctrl vpre rst_n ib_pre vdda 0 filter
+* ivco goes to vdda, the ring adds nothing to the bias load
+xv2i vctrl 0 0 0 vdda vpre ib_v2i vdda 0 v2i
+cw_vpump vpump 0 20f
 
 * UP to vpump from 50 ns to 90 ns, 100 ps edges through 1 k
 vup_in  up_s 0 pwl(0 0 50n 0 50.1n {vdd} 90n {vdd} 90.1n 0)
@@ -20,6 +30,10 @@ rof  low off 1k
 rofb high offb 1k
 cw_up up 0 8f
 cw_upb upb 0 8f
+cw_dn dn 0 8f
+cw_dnb dnb 0 8f
+cw_off off 0 8f
+cw_offb offb 0 8f
 
 xcp up upb dn dnb off offb vpump vidle nbias ncas pbias pcas vdda 0 cp
 vp vpump 0 0.55
