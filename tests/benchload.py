@@ -1,0 +1,13 @@
+"""Loading the post scripts of benches/ as modules."""
+
+import importlib.util
+import pathlib
+
+BENCHES = pathlib.Path(__file__).resolve().parent.parent / "benches"
+
+
+def load(name):
+    spec = importlib.util.spec_from_file_location(name, BENCHES / f"{name}.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
