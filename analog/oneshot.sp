@@ -3,8 +3,7 @@
 
 * edge-triggered set, as in one pfd half
 * offb has only a pull-up keeper, so the pulse must end while ref is still high
-* (100 ns at most against 125 ns of ref high). A longer pulse would leave offb
-* floating low once ref falls.
+* (100 ns at 40% duty). A longer pulse would leave offb floating low once ref falls.
 xmp_a1   oa1 rst vdda vdda sg13_lv_pmos w=1u l=0.13u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u          $ no arming while reset is high
 xmp_a2   oa ref oa1 vdda sg13_lv_pmos w=1u l=0.13u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u            $ arms while ref is low
 xmn_a    oa rst vssa vssa sg13_lv_nmos w=1u l=0.13u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u            $ disarms at the end of the pulse
@@ -19,7 +18,7 @@ xmn_ak   oa offb vssa vssa sg13_lv_nmos w=0.15u l=2u ng=1 as=0.045p ad=0.045p ps
 
 * timing ramp on ib_os, which sinks 10 uA
 xmp_pre  ib_os off vdda vdda sg13_lv_pmos w=2u l=0.13u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u        $ holds the ramp at vdda between pulses
-xc_ramp  ib_os vssa cap_cmim w=29.3u l=29.3u                                                      $ 1.3 pF, 80 ns from vdda down to the nand threshold at 10 uA
+xc_ramp  ib_os vssa cap_cmim w=29.15u l=29.15u                                                    $ 1.28 pF, 79 ns from vdda down to the nand threshold at 10 uA, centred between 60 and 100 ns over the crossed corners
 
 * end of pulse when the ramp falls through the nand threshold, or rst_n low
 xmp_r1   rst rst_n vdda vdda sg13_lv_pmos w=1u l=0.13u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u       $ holds the one-shot idle while rst_n is low

@@ -51,6 +51,8 @@ xmn_rn   rm rst_n vssa vssa sg13_lv_nmos w=4u l=0.13u ng=1 as=1.2p ad=1.2p ps=8.
 xmp_rn   rst rst_n vdda vdda sg13_lv_pmos w=2u l=0.13u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u         $ holds reset while rst_n is low
 
 * wire loads, estimates
+cw_ua1 ua1 vssa 1f
+cw_da1 da1 vssa 1f
 cw_ua ua vssa 2f
 cw_da da vssa 2f
 cw_ub ub vssa 3f
