@@ -15,7 +15,7 @@ test: all
 	signoff run signoff/fracn.toml
 
 # each short block bench at the crossed corners, outside CI
-CROSSED_BENCHES := cp idle_buf band vco_start preset
+CROSSED_BENCHES := cp idle_buf idle_step pfd oneshot band vco_start preset
 crossed: all
 	for bench in $(CROSSED_BENCHES); do signoff sim benches/crossed.toml $$bench --samples 0 || exit 1; done
 
