@@ -46,15 +46,15 @@ cw_mir mir vssa 5f ; estimate
 cw_pbus pbus vssa 10f ; estimate
 
 * preset switches, PMOS because an NMOS has too little drive at the preset level
-xsw1 c1top rst_n pbus vdda sg13_lv_pmos w=40u l=0.13u ng=8 as=12p ad=12p ps=81u pd=81u ; about 0.3 kohm at ss, -40 C, 1.08 V, so the switch drops little of the 1.2 mA
+xsw1 c1top rst_n pbus vdda sg13_lv_pmos w=40u l=0.13u ng=8 as=12p ad=12p ps=81u pd=81u ; wide, so it drops little of the 1.2 mA while C1 slews
 xsw2 vpump rst_n pbus vdda sg13_lv_pmos w=10u l=0.13u ng=2 as=3p ad=3p ps=21u pd=21u ; under 1 kohm at ss, -40 C, 1.08 V
 .ends presetbuf
 
 * The reference and the VCO clock each switch a MIM capacitor against a source follower, the
 * reference side at node a and the VCO side at node b. Both followers share one gate, so at
 * equal currents a and b sit at the same voltage, and the mirrored difference integrates on
-* vint until f_vco C_vco = f_ref C_ref. That is 31.6 times the reference in the low range and
-* 63 times in the high range, about 7% above the lock targets, whatever the V2I and ring do.
+* vint until f_vco C_vco = f_ref C_ref. The capacitors put that about 7% above the lock
+* targets of both ranges (118 and 238 MHz), whatever the V2I and the ring do.
 .subckt presetfll ref clk rst_n range vg pen vint vdda vssa
 
 * reference phases, never overlapping and both low out of reset
@@ -96,6 +96,8 @@ cw_tb2 tb2 vssa 0.3f ; estimate
 * source followers, long so the drain voltages matter little
 xma da vg a vssa sg13_lv_nmos w=4u l=2u ng=1 as=1.2p ad=1.2p ps=8.6u pd=8.6u ; reference side
 xmb vint vg b vssa sg13_lv_nmos w=4u l=2u ng=1 as=1.2p ad=1.2p ps=8.6u pd=8.6u ; VCO side, drain on the integrator
+* The first charge of xcaf through xma is mirrored onto vint and lifts it to about 0.5 V
+* before the reference starts. A larger xcaf throws vint to the rail and the VCO into its limit.
 xcaf a vssa cap_cmim w=36u l=36u ; 2 pF, smooths the reference charge
 xcbf b vssa cap_cmim w=18u l=18u ; 0.5 pF, far above C_vco and fast against the loop
 cw_a a vssa 5f ; estimate
@@ -104,7 +106,7 @@ cw_b b vssa 3f ; estimate
 * difference onto the integrator
 xpa da da pen vdda sg13_lv_pmos w=4u l=2u ng=1 as=1.2p ad=1.2p ps=8.6u pd=8.6u ; takes the reference-side current
 xpb vint da pen vdda sg13_lv_pmos w=4u l=2u ng=1 as=1.2p ad=1.2p ps=8.6u pd=8.6u ; copy against the VCO side
-xci vint vssa cap_cmim w=22u l=22u ; 0.73 pF
+xci vint vssa cap_cmim w=22u l=22u ; 0.73 pF, a smaller one lets vpump run ahead of C1 and overshoot at ff_hot
 cw_da da vssa 3f ; estimate
 cw_vint vint vssa 5f ; estimate
 .ends presetfll
