@@ -1,9 +1,10 @@
 # fracn: build, typical lock and tests
 .PHONY: all lock test crossed clean
 
-all: logic
+all: logic layout
 
 include logic/logic.mk
+include layout/layout.mk
 
 # the main job: both ranges locked at the typical corner
 lock: all
@@ -12,10 +13,11 @@ lock: all
 
 test: all
 	python3 -m pytest -q tests
+	signoff run signoff/cp.toml
 	signoff run signoff/fracn.toml
 
 # each short block bench at the crossed corners, outside CI
-CROSSED_BENCHES := cp idle_buf idle_step pfd oneshot band vco_start preset
+CROSSED_BENCHES := cp idle_buf idle_step pfd oneshot band vco_start preset preset_buf
 crossed: all
 	for bench in $(CROSSED_BENCHES); do signoff sim benches/crossed.toml $$bench --samples 0 || exit 1; done
 
