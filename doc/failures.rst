@@ -38,7 +38,8 @@ Pump side
 
 Wide single fingers leave the kit model's range
    An 80 um single-finger PMOS carried 7.5 uA where 20 uA was expected, and a 50 um NMOS
-   24 uA, in hand DC runs at tt. The PSP card scales wrongly outside its width range.
+   24 uA, in hand DC runs at tt (schematic, not kept). The PSP card scales wrongly outside
+   its width range.
    Fix: every device is split into fingers of 5 um or less (``ng``).
 
 Two bias ports on one net
@@ -64,18 +65,39 @@ PFD never set
 
 PFD reset delay and crossing skew
    The reset delay was first 1.03 ns and the UP, UPB, DN, DNB crossings 65 ps apart, from
-   a weak reset gate driving the delay RC and slow output inverters. Fix: a stronger reset
-   gate, a smaller RC, larger clear devices and output inverters: 339 ps and 29 ps at tt
-   in hand runs. At ss the delay is still 483 to 520 ps and the skew 57 to 66 ps, and at
-   ff_hot the delay is 236 to 242 ps, outside the 250 to 500 ps and 30 ps budgets. Open
-   for the corner work.
+   a weak reset gate driving the delay RC and slow output inverters. A stronger reset
+   gate, a smaller RC, larger clear devices and output inverters gave 339 ps and 29 ps at
+   tt in hand runs of the block, which were not kept. The pfd bench (signoff sim,
+   schematic) then read 337 to 356 ps at tt, 521 to 549 ps at ss_cold, -40 C, 484 to
+   513 ps at ss_cold, 125 C with 58 and 48 ps of skew, and 238 and 233 ps at ff_hot. The
+   gates made about two thirds of the delay, and the RC was read at the threshold of the
+   disarm device, which reads late at slow corners and adds to the gate delay. A NAND
+   reading the RC at half supply was tried next: 526 to 536 ps at tt, 798 to 810 ps at
+   ss_cold, -40 C and 384 to 393 ps at ff_hot, because the gates still dominated. Fix: a
+   NAND on UP and DN pulls the delay node down from vdda, and reset rises when an NMOS
+   lets go of that node near its threshold, so a slow corner reads the RC early and a
+   fast one late. UPB and DNB come from the internal node through a 1/2 um pass gate that
+   matches the output inverter (a 2/4 um one still left 30.4 ps at ss_cold, 125 C). The
+   pfd bench reads 258 to 491 ps and 8.6 to 14.5 ps of skew at the three corners and both
+   temperatures, and 307 to 418 ps and at most 15.9 ps at the ten crossed corners of
+   ``make crossed`` (signoff sim, schematic). The delay clears its limits by only 8 and
+   9 ps at ff_hot, -40 C and ss_cold, 125 C.
+
+One-shot at the crossed corners
+   With the 1.3 pF ramp capacitor the one-shot ran 64.5 ns (ff, 1.08 V, -40 C, fast
+   passives) to 96.7 ns (ss, 1.32 V, 125 C, slow passives), 3.1 ns inside the 40%-duty
+   reference's high time (oneshot bench, crossed corners, schematic). The width scales
+   with C times vdda, and those corners pair supply and capacitor the same way. Fix, in
+   part: a capacitor 1% smaller evens the margins to about 4 ns at both ends (64.1 to
+   95.8 ns). Open: a swing that does not follow the supply would remove the cause.
 
 DN current slope in soft saturation
    DN rose 0.8 to 1.3% from vpump = 0.35 to 0.75 V, and at ff_hot 125 C it sat 1.2%
    above UP (cp bench): the L = 10 um NMOS source at 0.15 V of Vds is in soft
    saturation, and the reference cascode barely saturated. Fix: the NMOS tap went from
    11 kohm to 18 kohm, which puts the source at 0.22 V and halves the slope. The worst
-   corner's mean plus three sigma went from 3.36% to 2.84%.
+   corner's mean plus three sigma went from 3.36% to 2.84% (cp bench with its 30 samples
+   at tt, -40 and 125 C, schematic; runs not kept).
 
 VCO side
 --------
@@ -114,11 +136,38 @@ C1 reached only 0.47 V at 2 us
 Preset static error at ss_cold
    The short-channel pair and mirror of the preset follower saw unequal drain voltages,
    leaving 27 mV at ss_cold (preset bench). Longer (1 um) devices and wider loads left
-   14.1 mV. Open: a cascode or another topology is needed for a few millivolts.
+   14.1 mV. With the frequency-locked preset the follower's loop gain is about 25 dB
+   (tt, 0.55 V), so it settles (output less the diode level) over that gain from vpre:
+   3.6 mV at tt, 22.1 mV at ss_cold and 10.5 mV at ff_hot (preset bench, schematic).
+   The frequency lock corrects the VCO for this error, but the row holds C1 itself. Open:
+   a follower with more gain.
+
+The replica preset missed the target at the corners
+   With rst_n held low the output ran at 142 MHz in the low range at tt (+20% against
+   118 MHz), 102 MHz at ss_cold (-14%) and 183 MHz at ff_hot (+54%) (design review FC4,
+   runs outside the project). The replica fixed a current, while the ring's frequency per
+   current moves about 1.5 times over corners. Fix: the preset is now a frequency-locked
+   loop. While rst_n is low, the reference and the VCO's own clock each switch a MIM
+   capacitor against a source follower, and the mirrored difference integrates on vpre
+   until f_vco C_vco = f_ref C_ref, about 7% above the band top (preset bench, schematic:
+   +6.1 to +7.6% at tt, +10.3 to +12.1% at ff_hot, and -1.6% low and -5.9% high range at
+   ss_cold with the first V2I, whose high range tops out near 230 MHz there).
+
+Frequency-locked preset, first cuts
+   Hand runs at tt (schematic, kept only as the preset bench's settings): an 8.5 pF
+   smoothing capacitor on the reference side threw vpre to 1.17 V by 0.4 us through the
+   mirror, and the high range released at +26%; it is now 2 pF. With the follower's
+   0.6 mA tail C1 slewed at 1 V/us and the integrator ran ahead, overshooting to 188 MHz;
+   the tail is now 1.2 mA and the C1 switch 40 um. Without the vpump switch the VCO
+   started 0.4 us late and wound up; the switch stays. The first capacitor ratio put both
+   ranges 15% high because the switches and wiring add to C_vco; the reference
+   capacitors are now 16.9 um square. A 0.34 pF integrator overshot to 362 MHz at ff_hot
+   and rang below target; it stays 0.73 pF.
 
 Output duty cycle 60 to 69%
    The three-times sink makes the ring fall faster than it rises. Fix: a lower threshold
-   in the first inverter of outbuf and clkbuf, giving 50 to 57% at tt from 36 to 304 MHz.
+   in the first inverter of outbuf and clkbuf, giving 50 to 57% at tt from 36 to 304 MHz
+   (hand runs of the VCO curve deck, schematic, not kept).
 
 High band at ss_cold and the ceiling at ff_hot
    At 42 uA the ring runs at about 280 MHz at ss, -40 C but 420 MHz at ff, 125 C, so one
@@ -144,16 +193,18 @@ XSPICE devices triple the time points
    replaces it is chosen in the note "Lock deck integration chosen against a reference".
 
 Loose integration adds VCO phase noise
-   An open-loop run of bias, V2I, VCO and output buffer at a fixed 0.571 V (12 us, tt)
-   should give identical periods, because ngspice's devices make no noise in transient.
+   An open-loop hand run of bias, V2I, VCO and output buffer at a fixed 0.571 V (12 us,
+   tt, schematic, not kept) should give identical periods, because ngspice's devices make no noise in transient.
    With gear at reltol 1e-4 the period spread was 2.9 ps (19 ppm rms over 2 us windows).
    With trapezoidal steps at reltol 1e-3 it was 470 ps, with gear at reltol 1e-3 59 ps
    (337 ppm rms), and with gear at reltol 3e-3 250 ps. Gear at reltol 2e-3 gave 0.6 ps
    or less at 114, 125 and 254 MHz. The lock decks' trapezoidal steps at reltol 5e-3
    therefore put a numerical phase noise on the VCO that the loop only partly removes,
    and the lock benches read the 8-cycle error and the period deviation pessimistically
-   (1.1 to 1.6% rms period deviation against the 0.65% of the hand model). Open: the lock
-   decks need gear at reltol 2e-3 or an equally clean setting within the CI time.
+   (1.1 to 1.6% rms period deviation against the 0.65% of the hand model). These open-loop
+   runs held no XSPICE device and so ran at trtol 7. With the logic in d_cosim, and so at
+   trtol 1, the design review (FC1) measured 2.9 ps rms at gear and reltol 2e-3 at
+   239 MHz, 46 ps with ``xtrtol=7``, and 1.4 ps at reltol 2e-4 with ``xtrtol=7``.
 
 lock_low misses 0.1% at tt
    Three attempts, each a lock_low run at tt on the schematic with the lock decks'
@@ -182,3 +233,18 @@ A start voltage that read below zero
    current before the ramp starts and the vctrl node settles a few hundred nanovolts
    either side of zero. Fix: the bench reads the ramp source's own level at the first
    full-swing cycle, which is exactly zero before the ramp starts.
+
+Layout
+------
+
+Dummies placed at the origin
+   The first extraction of the drawn pump (signoff extract of the cp configuration) found
+   10 NMOS and 6 PMOS where 8 and 4 were drawn in place: making a new unit size in Magic
+   moved the box, so the first dummy of each row landed at the origin on top of the other
+   rows. Fix: the script makes the unit before it places the box.
+
+A cell listed without a layout
+   The first signoff run of the cp configuration listed the bias block as a cell with no
+   layout, and the row failed as judged on the schematic. Fix: the UP-current deck
+   includes the bias block as stimulus, and the configuration lists the pump alone.
+
