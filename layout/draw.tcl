@@ -151,6 +151,63 @@ proc row {type w l top units rail bar} {
     return [expr {$ytap - 0.5}]
 }
 
+# One whole device across a row, in the manner of row. Its gate contacts carry
+# a labelled metal2 pad. Returns the y of the row's lowest edge.
+proc whole {type w l nf top gate drain source rail} {
+    global x0 columns tracks_at
+    lassign [device $type $w $l $nf] cell bounds gate_at strips
+    lassign $bounds llx lly urx ury
+    set xc [grid [expr {$x0 + 0.4 - $llx}]]
+    set yc [grid [expr {$top - 1.5 - $ury}]]
+    box [um $xc] [um $yc] [um $xc] [um $yc]
+    getcell $cell child 0 0
+    set bottom [expr {$yc + $lly}]
+
+    set nets [lsearch -all -inline -not -exact [lsort -unique [list $drain $source]] $rail]
+    set track_y {}
+    set k 0
+    foreach net $nets {
+        dict set track_y $net [grid [expr {$bottom - 0.6 - 0.8 * $k}]]
+        incr k
+    }
+    set ytap [grid [expr {$bottom - 0.6 - 0.8 * $k}]]
+
+    set i 0
+    foreach strip $strips {
+        set net [expr {$i % 2 ? $source : $drain}]
+        set xs [expr {$xc + [lindex $strip 0]}]
+        set ys [expr {$yc + [lindex $strip 1]}]
+        if {$net eq $rail} {
+            rect metal1 [expr {$xs - 0.13}] $ytap [expr {$xs + 0.13}] $ys
+        } else {
+            set yt [dict get $track_y $net]
+            rect metal1 [expr {$xs - 0.13}] [expr {$yt - 0.2}] [expr {$xs + 0.13}] $ys
+            via via1 $xs $yt
+            dict lappend tracks_at $net [list $xs $yt]
+        }
+        incr i
+    }
+
+    set xg [expr {$xc + [lindex $gate_at 0]}]
+    set yg [expr {$yc + [lindex $gate_at 1]}]
+    rect metal1 [expr {$xg - 0.13}] $yg [expr {$xg + 0.13}] [expr {$yg + 0.8}]
+    via via1 $xg [expr {$yg + 0.6}]
+    rect metal2 [expr {$xg - 0.2}] [expr {$yg + 0.4}] [expr {$xg + 0.6}] [expr {$yg + 0.8}]
+    pin $gate metal2 [expr {$xg - 0.2}] [expr {$yg + 0.4}] [expr {$xg + 0.6}] [expr {$yg + 0.8}]
+
+    dict for {net yt} $track_y {
+        set xs [lmap p [dict get $tracks_at $net] {lindex $p 0}]
+        set column [dict get $columns $net]
+        rect metal2 [expr {$column - 0.2}] [expr {$yt - 0.2}] [expr {[tcl::mathfunc::max {*}$xs] + 0.2}] [expr {$yt + 0.2}]
+        via via2 $column $yt
+        column_reach $net $yt
+    }
+    set tracks_at {}
+
+    tap $type $ytap [expr {$xc + $urx + 0.4}] $rail $top
+    return [expr {$ytap - 0.5}]
+}
+
 proc column_reach {net y} {
     global reach
     if {[dict exists $reach $net]} {
@@ -623,6 +680,7 @@ proc rails {left right} {
 #
 # The DN and OFFSET sinks and their cascodes are interleaved ABBA in two rows, so
 # the pair shares one centroid in both directions. Every array ends in a dummy.
+# The UP cascode is matched to nothing in the pump and is one whole device.
 
 proc pattern {order a b dummy} {
     set units [list $dummy]
@@ -635,7 +693,7 @@ new_block cp {bdn bos sdn sos aup sup vpump vidle nbias}
 set y 0
 
 set y [row pmos 5 4 $y [pattern [string repeat A 16] {pbias aup vdda} {} {vdda vdda vdda}] vdda pbias]
-set y [row pmos 5 2 $y [pattern [string repeat A 16] {pcas sup aup} {} {vdda vdda vdda}] vdda pcas]
+set y [whole pmos 80 2 16 $y pcas sup aup vdda]
 set y [row pmos 2 0.13 $y {{upb vpump sup} {up vidle sup}} vdda ""]
 
 set y [expr {$y - 1.5}]
