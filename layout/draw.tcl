@@ -709,6 +709,12 @@ write_block cp
 #
 # Nothing in it is matched, so every device is one generator instance with its
 # fingers. The UP and DN halves share the rows with the reset gate.
+#
+# The reset delay grows by about 5 ps for each fF on rst or on the delay node,
+# and by about 3 ps for each fF on rstx (ss_cold), so these nets are kept short.
+# The pmos row is turned, with its gates facing the nmos row, and the reset
+# devices that drive rst and read the delay node are turned the other way, so
+# that rst stays between the two rows and the delay node next to the RC row.
 
 new_block pfd {}
 
@@ -735,8 +741,10 @@ write_block pfd
 # Idle follower
 #
 # Both input pairs, the pmos loads and the bias mirror are interleaved ABBA in
-# unit fingers, and the two nmos mirrors sit side by side. The output device is
-# one instance. The Miller capacitor and the resistors take rows of their own.
+# unit fingers, and the two nmos mirrors sit side by side. They have no dummies,
+# because every finger is a device of its own in the extraction anyway. The
+# output device is one instance. The Miller capacitor and the resistors take
+# rows of their own.
 
 proc interleave {order a b} {
     lmap c [split $order ""] {expr {$c eq "A" ? $a : $b}}
