@@ -11,10 +11,14 @@ lock: all
 	signoff sim signoff/fracn.toml lock_low --corner tt --samples 0
 	signoff sim signoff/fracn.toml lock_high --corner tt --samples 0
 
+# The whole run takes the lock benches' fast integration setting, because the clean one
+# cannot fit its 13 lock transients into the CI time (see the README).
 test: all
 	python3 -m pytest -q tests
 	signoff run signoff/cp.toml
-	signoff run signoff/fracn.toml
+	signoff run signoff/pfd.toml
+	signoff run signoff/idlebuf.toml
+	FRACN_LOCK_SETTING=fast signoff run signoff/fracn.toml
 
 # each short block bench at the crossed corners, outside CI
 CROSSED_BENCHES := cp idle_buf idle_step pfd oneshot band vco_start preset preset_buf

@@ -8,6 +8,7 @@ xnet vpump vctrl c1top vssa loopfilter
 xpen pen rst_n vdda vdda sg13_lv_pmos w=8u l=0.13u ng=2 as=2.4p ad=2.4p ps=17u pd=17u ; full gate drive, small drop at 35 uA
 xpg vg ib_pre pen vdda sg13_lv_pmos w=2u l=1u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u ; 5 uA into the FLL gate diode
 xng vg vg vssa vssa sg13_lv_nmos w=1u l=2u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u ; gate of both source followers of the FLL
+xpoff pen rst_n vssa vssa sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.15p ad=0.15p ps=1.6u pd=1.6u ; holds the cut-off reference rail low after release, so no node of the preset floats
 cw_pen pen vssa 10f ; estimate
 cw_vg vg vssa 3f ; estimate
 

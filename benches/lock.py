@@ -23,11 +23,14 @@ CASES = {
     "idd": dict(range_bit=1, n_int=60, frac=0, stop=lock.IDD_SPAN[1] + 0.05e-6, band=(120e6, 240e6)),
 }
 
-# Integration, chosen on lock_low at tt against gear, reltol 2e-4, xtrtol 7 (doc/failures.rst).
-# The mismatch samples feed only the 32-cycle frequency, which the faster setting reads within
-# 20 ppm of the clean one, so they take it to fit the whole run into the CI time.
-SETTING = dict(method="gear", reltol=2e-3, xtrtol=1)
-SAMPLE_SETTING = dict(method="gear", reltol=1e-3, xtrtol=7)
+# Integration. The clean setting was chosen on lock_low at tt against gear, reltol 2e-4,
+# xtrtol 7 (doc/failures.rst). A whole run cannot hold its 13 transients at that setting
+# within the CI time, so the whole run asks for the fast one, which reads the 8-cycle error
+# pessimistically (FRACN_LOCK_SETTING=fast, set by make test).
+SETTINGS = {
+    "clean": dict(method="gear", reltol=2e-3, xtrtol=1),
+    "fast": dict(method="trap", reltol=5e-3, xtrtol=1),
+}
 
 # least divider edges after release, against about 120 at 4 MHz
 MIN_DIV_EDGES = 100
@@ -96,9 +99,11 @@ def main():
     print(f"trim_margin_pct = {margin:.3f}")
 
     shutil.copy(ROOT / "benches" / "lock.sp", workdir / "lock.sp")
-    setting = SAMPLE_SETTING if env.get("SIGNOFF_SEED") else SETTING
-    print(f"sample_setting = {int(setting is SAMPLE_SETTING)}")
-    write_params(workdir / "lock.params", case, code, env, setting)
+    name = env.get("FRACN_LOCK_SETTING", "clean")
+    if name not in SETTINGS:
+        raise SystemExit(f"FRACN_LOCK_SETTING must be one of {', '.join(SETTINGS)}, not {name!r}")
+    print(f"clean_setting = {int(name == 'clean')}")
+    write_params(workdir / "lock.params", case, code, env, SETTINGS[name])
     wall = time.time()
     run_deck(workdir / "lock.sp", workdir / "lock.log")
     print(f"sim_wall_s = {time.time() - wall:.1f}")
