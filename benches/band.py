@@ -5,6 +5,8 @@ import os
 import sys
 from pathlib import Path
 
+import numpy as np
+
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
@@ -12,26 +14,101 @@ sys.path.insert(0, str(ROOT / "benches"))
 from meas import trim  # noqa: E402
 from vcocurve import vco_curve  # noqa: E402
 
-BANDS = {"low": (0, 60e6, 120e6), "high": (1, 120e6, 240e6)}
+# range bit, band edges, lock target with its division ratio, band bottom's ratio
+BANDS = {
+    "low": (0, 60e6, 120e6, 118e6, 29.5, 15),
+    "high": (1, 120e6, 240e6, 238e6, 59.5, 30),
+}
+COARSE = [0.35, 0.55, 0.75]
+STEP = 0.02
+
+# Kvco/N of the 1x loop gain, Icp 20 uA and R1 4.8 kohm
+UNIT_GAIN = 10.17e6
+
+
+def control_for(vctrls, freqs, target):
+    """Control voltage where the piecewise-linear curve through the points reaches target.
+
+    Points past the first one that does not rise are dropped, because the limit flattens
+    the curve near VDD at the high codes."""
+    vctrls = np.asarray(vctrls, dtype=float)
+    freqs = np.asarray(freqs, dtype=float)
+    if vctrls.ndim != 1 or vctrls.shape != freqs.shape or vctrls.size < 2:
+        raise ValueError("need two or more control voltages, each with one frequency")
+    if not (np.all(np.isfinite(vctrls)) and np.all(np.isfinite(freqs))):
+        raise ValueError("points must be finite")
+    order = np.argsort(vctrls)
+    vctrls, freqs = vctrls[order], freqs[order]
+    if np.any(np.diff(vctrls) <= 0):
+        raise ValueError("control voltages repeat")
+    falls = np.nonzero(np.diff(freqs) <= 0)[0]
+    if falls.size:
+        vctrls, freqs = vctrls[: falls[0] + 1], freqs[: falls[0] + 1]
+    if freqs.size < 2:
+        raise ValueError("the curve does not rise with the control voltage")
+    if not freqs[0] <= target <= freqs[-1]:
+        raise ValueError(f"{target / 1e6:.1f} MHz lies outside {freqs[0] / 1e6:.1f} to {freqs[-1] / 1e6:.1f} MHz")
+    return float(np.interp(target, freqs, vctrls))
+
+
+def loop_gain(f_below, f_above, step, ratio):
+    """Kvco in Hz/V from two frequencies step volts apart, and the loop gain at ratio N."""
+    if not (np.isfinite(f_below) and np.isfinite(f_above)):
+        raise ValueError("frequencies must be finite")
+    if step <= 0 or ratio <= 0:
+        raise ValueError("step and ratio must be positive")
+    kvco = (f_above - f_below) / step
+    if kvco <= 0:
+        raise ValueError(f"curve falls between {f_below / 1e6:.3f} and {f_above / 1e6:.3f} MHz")
+    return kvco, kvco / (ratio * UNIT_GAIN)
+
+
+def band(name, workdir, vdd):
+    range_bit, band_low, band_high, target, ratio, bottom_ratio = BANDS[name]
+    levels = COARSE + [vdd]
+    edges, points = {}, {}
+    ceiling = 0.0
+    for code in range(4):
+        freqs = vco_curve(range_bit, code, levels, workdir / f"{name}{code}")
+        edges[code] = (freqs[0], freqs[2])
+        points[code] = freqs
+        ceiling = max(ceiling, freqs[-1])
+        print(f"{name}{code}_f35_mhz = {freqs[0] / 1e6:.3f}")
+        print(f"{name}{code}_f55_mhz = {freqs[1] / 1e6:.3f}")
+        print(f"{name}{code}_f75_mhz = {freqs[2] / 1e6:.3f}")
+        print(f"{name}{code}_fvdd_mhz = {freqs[3] / 1e6:.3f}")
+    code, margin = trim.choose_code(edges, band_low, band_high)
+    print(f"{name}_margin_pct = {margin:.3f}")
+    print(f"{name}_code = {code}")
+    print(f"ceiling_{name}_mhz = {ceiling / 1e6:.3f}")
+
+    # slope at the lock target and the band bottom, at the chosen code
+    at_target = control_for(levels, points[code], target)
+    at_bottom = control_for(levels, points[code], band_low)
+    half = STEP / 2
+    fine = vco_curve(range_bit, code, [at_bottom - half, at_bottom + half, at_target - half, at_target + half],
+                     workdir / f"{name}{code}_slope")
+    kvco, gain = loop_gain(fine[2], fine[3], STEP, ratio)
+    print(f"{name}_vctrl_target_v = {at_target:.4f}")
+    print(f"{name}_kvco_target_mhz_per_v = {kvco / 1e6:.2f}")
+    print(f"{name}_g_target = {gain:.3f}")
+    kvco, gain = loop_gain(fine[0], fine[1], STEP, bottom_ratio)
+    print(f"{name}_vctrl_bottom_v = {at_bottom:.4f}")
+    print(f"{name}_kvco_bottom_mhz_per_v = {kvco / 1e6:.2f}")
+    print(f"{name}_g_bottom = {gain:.3f}")
 
 
 def main():
     workdir = Path(os.environ["SIGNOFF_DIR"])
     vdd = float(os.environ["SIGNOFF_VDD"])
-    for name, (range_bit, band_low, band_high) in BANDS.items():
-        curves = {}
-        ceiling = 0.0
-        for code in range(4):
-            f35, f75, ftop = vco_curve(range_bit, code, [0.35, 0.75, vdd], workdir / f"{name}{code}")
-            curves[code] = (f35, f75)
-            ceiling = max(ceiling, ftop)
-            print(f"{name}{code}_f35_mhz = {f35 / 1e6:.3f}")
-            print(f"{name}{code}_f75_mhz = {f75 / 1e6:.3f}")
-            print(f"{name}{code}_fvdd_mhz = {ftop / 1e6:.3f}")
-        code, margin = trim.choose_code(curves, band_low, band_high)
-        print(f"{name}_margin_pct = {margin:.3f}")
-        print(f"{name}_code = {code}")
-        print(f"ceiling_{name}_mhz = {ceiling / 1e6:.3f}")
+    failed = []
+    for name in BANDS:
+        try:
+            band(name, workdir, vdd)
+        except ValueError as error:
+            failed.append(f"{name}: {error}")
+    if failed:
+        raise SystemExit("no loop gain for " + "; ".join(failed))
 
 
 if __name__ == "__main__":

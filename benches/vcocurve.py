@@ -14,10 +14,14 @@ if str(ROOT) not in sys.path:
 from meas import edges, spiceio  # noqa: E402
 
 T_START = 20e-9
-T_SETTLE = 40e-9
 T_EDGE = 0.1e-9
 MIN_EDGES = 3
 STDCELL = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+
+
+def settle_time(vctrl):
+    """Wait after a step: the V2I's loop is slowest at the bottom of the window (3 MHz)."""
+    return 150e-9 if vctrl < 0.5 else 60e-9
 
 
 def measure_time(vctrl):
@@ -33,8 +37,8 @@ def level_times(vctrls):
     t = T_START
     for vctrl in vctrls:
         starts.append(t)
-        begins.append(t + T_SETTLE)
-        t += T_SETTLE + measure_time(vctrl)
+        begins.append(t + settle_time(vctrl))
+        t += settle_time(vctrl) + measure_time(vctrl)
         ends.append(t)
     return np.array(starts), np.array(begins), np.array(ends)
 
@@ -49,7 +53,12 @@ def control_pwl(vctrls):
     return " ".join(f"{t:.4e} {v:.4f}" for t, v in points)
 
 
-def write_deck(path, range_bit, code, vctrls, env):
+# integration, chosen against gear at reltol 1e-6 with a 5 ps step
+RELTOL = 1e-4
+MAX_STEP = 50e-12
+
+
+def write_deck(path, range_bit, code, vctrls, env, reltol=RELTOL, max_step=MAX_STEP):
     vdd = float(env["SIGNOFF_VDD"])
     stop = level_times(vctrls)[2][-1]
     bits = {"range": range_bit, "trim1": (code >> 1) & 1, "trim0": code & 1}
@@ -62,6 +71,9 @@ def write_deck(path, range_bit, code, vctrls, env):
         f"vdda vdda_src 0 {vdd}",
         "rdda vdda_src vdda 0.5",
         "vssa vssa 0 0",
+        "vddd vddd_src 0 {vddd}",
+        "rddd vddd_src vddd 0.5",
+        "vssd vssd 0 0",
         "ibias ibias 0 10u",
         "ribias ibias 0 10meg",
         "",
@@ -79,16 +91,20 @@ def write_deck(path, range_bit, code, vctrls, env):
         "xvco ivco ring vdda vssa vco",
         "xout ring clk_out vdda vssa outbuf",
         "cw_ring ring vssa 5f",
-        "xclkbuf_load ring_load ring vdda vssa sg13g2_inv_1",
+        "xclk ring clk_div vddd vssd clkbuf",
+        "xdivbuf div_in clk_div vddd vssd sg13g2_buf_2",
+        "cw_clk clk_div vssd 10f",
         "cload clk_out vssa 200f",
         "",
         "* the operating point leaves the ring balanced, so a short pulse starts it",
         "ikick ring vssa pwl(0 0 1n 0 1.2n 50u 2n 50u 2.2n 0)",
         "",
+        f".option reltol={reltol:g}",
+        "",
         ".control",
         "set num_threads=1",
         "save v(clk_out)",
-        f"tran 0.2n {stop:.4e}",
+        f"tran 0.2n {stop:.4e} 0 {max_step:.3e}",
         "wrdata curve.txt v(clk_out)",
         "quit",
         ".endc",
@@ -111,6 +127,11 @@ def frequencies(data, vctrls, vdd):
             raise RuntimeError(f"{inside.size} clk_out edges between {begin:.3e} and {end:.3e} s")
         result.append(edges.lsq_frequency(inside))
     return np.array(result)
+
+
+def curve_from_file(path, vctrls, vdd):
+    """Frequencies at each control level from a wrdata file of clk_out."""
+    return frequencies(spiceio.read_wrdata(path), vctrls, vdd)
 
 
 def run_deck(deck, log):
@@ -138,5 +159,4 @@ def vco_curve(range_bit, code, vctrls, workdir):
     if out.exists():
         out.unlink()
     run_deck(deck, workdir / "curve.log")
-    data = spiceio.read_wrdata(out)
-    return frequencies(data, vctrls, float(env["SIGNOFF_VDD"]))
+    return curve_from_file(out, vctrls, float(env["SIGNOFF_VDD"]))
