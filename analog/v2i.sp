@@ -5,15 +5,17 @@
 * current of Roff, and no threshold enters the curve. It starts at
 * vdda Rs/(Rs + Roff), 0.23 V at 1.2 V, which sets each code's span near 3.2.
 
-* input pair, resistor tail
-xma o vctrl tail vssa sg13_lv_nmos w=16u l=2u ng=4 as=4.8p ad=4.8p ps=35u pd=35u ; 32 um^2, about 0.25 pF on vctrl
-xmb m s1 tail vssa sg13_lv_nmos w=16u l=2u ng=4 as=4.8p ad=4.8p ps=35u pd=35u ; matches xma
-xrt tail vssa vssa rppd w=0.5u l=235u ; 120 kohm, 1 to 5 uA over the window, and no headroom lost at vctrl = 0.35 V
+* input pair
+xma o vctrl tail vssa sg13_lv_nmos w=8u l=1u ng=2 as=2.4p ad=2.4p ps=17u pd=17u ; small, so its twin adds little to the s1 pole
+xmb m s1 tail vssa sg13_lv_nmos w=8u l=1u ng=2 as=2.4p ad=2.4p ps=17u pd=17u ; matches xma
+xcin vctrl vssa cap_cmim w=11u l=11u ; 0.19 pF, with the gate of xma the 0.25 pF that the filter's C3 counts on
+xmt tail tn vssa vssa sg13_lv_nmos w=2u l=10u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u ; 2.5 uA tail, so the loop gain holds over the window
 xml m m vdda vdda sg13_lv_pmos w=4u l=2u ng=1 as=1.2p ad=1.2p ps=8.6u pd=8.6u ; load diode on the feedback side
 xmo o m vdda vdda sg13_lv_pmos w=4u l=2u ng=1 as=1.2p ad=1.2p ps=8.6u pd=8.6u ; load copy, drives the pass gate
-xcc oc vdda cap_cmim w=36u l=36u ; 2 pF, puts the amplifier pole well below the s1 pole
-xrz o oc vssa rppd w=0.5u l=12u ; zero near the s1 pole, which the input gate of xmb holds near 8 MHz
+xcc oc vdda cap_cmim w=24u l=24u ; 0.9 pF, with the copy gates it puts the amplifier pole below the s1 pole
+xrz o oc vssa rppd w=0.5u l=8u ; zero near the s1 pole
 cw_tail tail vssa 3f ; estimate
+cw_vctrl vctrl vssa 5f ; estimate
 cw_m m vssa 3f ; estimate
 cw_o o vssa 10f ; estimate, runs to every copy
 cw_oc oc vssa 2f ; estimate
@@ -47,12 +49,17 @@ cw_d4m d4m vssa 2f ; estimate
 cw_sum sum vssa 8f ; estimate
 
 * output mirror
-xnd sum sum vssa vssa sg13_lv_nmos w=5u l=4u ng=1 as=1.5p ad=1.5p ps=11u pd=11u ; out of weak inversion and long, so the ivco drain voltage changes the ratio little
-xno ivco sum vssa vssa sg13_lv_nmos w=10u l=4u ng=2 as=3p ad=3p ps=21u pd=21u ; twice the sum current
+xnd sum sum vssa vssa sg13_lv_nmos w=10u l=2u ng=2 as=3p ad=3p ps=21u pd=21u ; long, so the ivco drain voltage changes the ratio little, and wide enough to leave the trim copies in saturation at 1.08 V
+xno ivco sum vssa vssa sg13_lv_nmos w=20u l=2u ng=4 as=6p ad=6p ps=41u pd=41u ; twice the sum current
 cw_ivco ivco vssa 10f ; estimate, route to the ring
 
+* tail bias from the reference
+xtp tn ib_v2i vdda vdda sg13_lv_pmos w=1u l=2u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u ; 2.5 uA
+xtn tn tn vssa vssa sg13_lv_nmos w=2u l=10u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u
+cw_tn tn vssa 3f ; estimate
+
 * limit, the excess over 21 uA is mirrored back into ivco
-xnx xs sum vssa vssa sg13_lv_nmos w=5u l=4u ng=1 as=1.5p ad=1.5p ps=11u pd=11u ; copy of the sum current
+xnx xs sum vssa vssa sg13_lv_nmos w=10u l=2u ng=2 as=3p ad=3p ps=21u pd=21u ; copy of the sum current
 xplim xs ib_v2i vdda vdda sg13_lv_pmos w=8.4u l=2u ng=2 as=2.5p ad=2.5p ps=18u pd=18u ; 21 uA from the reference, 42 uA at the ring
 xpe xs xs vdda vdda sg13_lv_pmos w=4u l=1u ng=1 as=1.2p ad=1.2p ps=8.6u pd=8.6u ; takes only the excess, off below the limit
 xpe2 ivco xs vdda vdda sg13_lv_pmos w=8u l=1u ng=2 as=2.4p ad=2.4p ps=17u pd=17u ; twice the excess, cancels it at the output

@@ -19,7 +19,7 @@ BANDS = {
     "low": (0, 60e6, 120e6, 118e6, 29.5, 15),
     "high": (1, 120e6, 240e6, 238e6, 59.5, 30),
 }
-COARSE = [0.35, 0.55, 0.75]
+COARSE = [0.35, 0.75]
 STEP = 0.02
 
 # Kvco/N of the 1x loop gain, Icp 20 uA and R1 4.8 kohm
@@ -70,13 +70,12 @@ def band(name, workdir, vdd):
     ceiling = 0.0
     for code in range(4):
         freqs = vco_curve(range_bit, code, levels, workdir / f"{name}{code}")
-        edges[code] = (freqs[0], freqs[2])
+        edges[code] = (freqs[0], freqs[1])
         points[code] = freqs
         ceiling = max(ceiling, freqs[-1])
         print(f"{name}{code}_f35_mhz = {freqs[0] / 1e6:.3f}")
-        print(f"{name}{code}_f55_mhz = {freqs[1] / 1e6:.3f}")
-        print(f"{name}{code}_f75_mhz = {freqs[2] / 1e6:.3f}")
-        print(f"{name}{code}_fvdd_mhz = {freqs[3] / 1e6:.3f}")
+        print(f"{name}{code}_f75_mhz = {freqs[1] / 1e6:.3f}")
+        print(f"{name}{code}_fvdd_mhz = {freqs[2] / 1e6:.3f}")
     code, margin = trim.choose_code(edges, band_low, band_high)
     print(f"{name}_margin_pct = {margin:.3f}")
     print(f"{name}_code = {code}")
@@ -90,10 +89,12 @@ def band(name, workdir, vdd):
                      workdir / f"{name}{code}_slope")
     kvco, gain = loop_gain(fine[2], fine[3], STEP, ratio)
     print(f"{name}_vctrl_target_v = {at_target:.4f}")
+    print(f"{name}_f_target_mhz = {(fine[2] + fine[3]) / 2e6:.3f}")
     print(f"{name}_kvco_target_mhz_per_v = {kvco / 1e6:.2f}")
     print(f"{name}_g_target = {gain:.3f}")
     kvco, gain = loop_gain(fine[0], fine[1], STEP, bottom_ratio)
     print(f"{name}_vctrl_bottom_v = {at_bottom:.4f}")
+    print(f"{name}_f_bottom_mhz = {(fine[0] + fine[1]) / 2e6:.3f}")
     print(f"{name}_kvco_bottom_mhz_per_v = {kvco / 1e6:.2f}")
     print(f"{name}_g_bottom = {gain:.3f}")
 

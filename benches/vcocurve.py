@@ -1,4 +1,4 @@
-"""Frequency of clk_out against a list of control voltages, one transient per call."""
+"""Frequency of clk_out against a list of control voltages, one transient per level."""
 
 import os
 import subprocess
@@ -19,15 +19,18 @@ MIN_EDGES = 3
 STDCELL = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 
 
-def settle_time(vctrl):
-    """Wait after a step: the V2I's loop is slowest at the bottom of the window (3 MHz)."""
+def settle_time(vctrl, first=False):
+    """Wait before a level's window. The first level starts from its own operating point and
+    waits only for the ring to start. After a step the V2I settles slowest near 0.35 V (3 MHz)."""
+    if first:
+        return 30e-9
     return 150e-9 if vctrl < 0.5 else 60e-9
 
 
 def measure_time(vctrl):
-    """Window for one level: long enough for several periods at the slowest band bottom."""
+    """Window for one level: six periods or more at the slowest code's f(0.35 V)."""
     if vctrl < 0.5:
-        return 400e-9
+        return 120e-9
     return 50e-9 if vctrl < 0.9 else 30e-9
 
 
@@ -35,10 +38,11 @@ def level_times(vctrls):
     """Start of each control level and the window in which its edges are read."""
     starts, begins, ends = [], [], []
     t = T_START
-    for vctrl in vctrls:
+    for index, vctrl in enumerate(vctrls):
+        wait = settle_time(vctrl, first=index == 0)
         starts.append(t)
-        begins.append(t + settle_time(vctrl))
-        t += settle_time(vctrl) + measure_time(vctrl)
+        begins.append(t + wait)
+        t += wait + measure_time(vctrl)
         ends.append(t)
     return np.array(starts), np.array(begins), np.array(ends)
 
@@ -53,12 +57,13 @@ def control_pwl(vctrls):
     return " ".join(f"{t:.4e} {v:.4f}" for t, v in points)
 
 
-# integration, chosen against gear at reltol 1e-6 with a 5 ps step
+# Integration, chosen against gear at reltol 1e-6 with a 5 ps step: every frequency
+# within 0.2%, where the default reltol read 1 to 2% slow at mid range.
 RELTOL = 1e-4
 MAX_STEP = 50e-12
 
 
-def write_deck(path, range_bit, code, vctrls, env, reltol=RELTOL, max_step=MAX_STEP):
+def write_deck(path, range_bit, code, vctrls, env, reltol=RELTOL, max_step=MAX_STEP, out="curve.txt"):
     vdd = float(env["SIGNOFF_VDD"])
     stop = level_times(vctrls)[2][-1]
     bits = {"range": range_bit, "trim1": (code >> 1) & 1, "trim0": code & 1}
@@ -105,7 +110,7 @@ def write_deck(path, range_bit, code, vctrls, env, reltol=RELTOL, max_step=MAX_S
         "set num_threads=1",
         "save v(clk_out)",
         f"tran 0.2n {stop:.4e} 0 {max_step:.3e}",
-        "wrdata curve.txt v(clk_out)",
+        f"wrdata {out} v(clk_out)",
         "quit",
         ".endc",
         ".end",
@@ -143,20 +148,27 @@ def run_deck(deck, log):
         raise RuntimeError(f"ngspice failed on {deck}, see {log}")
 
 
-def vco_curve(range_bit, code, vctrls, workdir):
-    """Frequencies in Hz of clk_out at each control voltage, at the corner that signoff sets."""
+def vco_curve(range_bit, code, vctrls, workdir, max_step=MAX_STEP):
+    """Frequencies in Hz of clk_out at each control voltage, at the corner that signoff sets.
+
+    Each level is its own transient from its own operating point, because the V2I takes
+    up to 200 ns to slew and settle after a step of a few hundred millivolts."""
     if range_bit not in (0, 1) or code not in range(4):
         raise ValueError(f"range {range_bit} or code {code} out of range")
     vctrls = [float(v) for v in vctrls]
     if not vctrls:
         raise ValueError("no control voltages")
     env = os.environ
+    vdd = float(env["SIGNOFF_VDD"])
     workdir = Path(workdir)
     workdir.mkdir(parents=True, exist_ok=True)
-    deck = workdir / "curve.sp"
-    write_deck(deck, range_bit, code, vctrls, env)
-    out = workdir / "curve.txt"
-    if out.exists():
-        out.unlink()
-    run_deck(deck, workdir / "curve.log")
-    return curve_from_file(out, vctrls, float(env["SIGNOFF_VDD"]))
+    result = []
+    for index, vctrl in enumerate(vctrls):
+        deck = workdir / f"curve{index}.sp"
+        out = workdir / f"curve{index}.txt"
+        write_deck(deck, range_bit, code, [vctrl], env, max_step=max_step, out=out.name)
+        if out.exists():
+            out.unlink()
+        run_deck(deck, workdir / f"curve{index}.log")
+        result.extend(curve_from_file(out, [vctrl], vdd))
+    return np.array(result)
