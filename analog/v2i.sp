@@ -27,8 +27,8 @@ xsrn d0b rangeb s1 vssa sg13_lv_nmos w=2u l=0.13u ng=1 as=0.6p ad=0.6p ps=4.6u p
 xsrp d0b range s1 vdda sg13_lv_pmos w=4u l=0.13u ng=1 as=1.2p ad=1.2p ps=8.6u pd=8.6u
 xirp rangeb range vdda vdda sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.15p ad=0.15p ps=1.6u pd=1.6u
 xirn rangeb range vssa vssa sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.15p ad=0.15p ps=1.6u pd=1.6u
-xrs s1 vssa vssa rppd w=0.5u l=179u ; Rs, 91 kohm, tracks the loop filter R1
-xroff vdda s1 vssa rppd w=0.5u l=757u ; Roff, 4.2 Rs
+xrs s1 vssa vssa rppd w=0.5u l=197u ; Rs, 100 kohm, tracks the loop filter R1
+xroff vdda s1 vssa rppd w=0.5u l=833u ; Roff, 4.2 Rs
 cw_s1 s1 vssa 8f ; estimate
 cw_d0b d0b vssa 3f ; estimate
 cw_rangeb rangeb vssa 2f ; estimate
@@ -68,13 +68,13 @@ cw_xs xs vssa 3f ; estimate
 * preset replica, Rs and Roff at half value fed with twice the band-top pass current
 * of code 0, less the share that each trim bit adds to the mirror
 xpb ib_v2i ib_v2i vdda vdda sg13_lv_pmos w=4u l=2u ng=1 as=1.2p ad=1.2p ps=8.6u pd=8.6u ; takes the 10 uA reference
-xpr vpre ib_v2i vdda vdda sg13_lv_pmos w=2.4u l=2u ng=1 as=0.72p ad=0.72p ps=5.4u pd=5.4u ; 6 uA, the share left at code 3
-xprb rb ib_v2i vdda vdda sg13_lv_pmos w=1.04u l=2u ng=1 as=0.31p ad=0.31p ps=2.6u pd=2.6u ; 2.6 uA while trim0 is low
+xpr vpre ib_v2i vdda vdda sg13_lv_pmos w=2.18u l=2u ng=1 as=0.65p ad=0.65p ps=5u pd=5u ; 5.5 uA, the share left at code 3
+xprb rb ib_v2i vdda vdda sg13_lv_pmos w=0.95u l=2u ng=1 as=0.29p ad=0.29p ps=2.5u pd=2.5u ; 2.4 uA while trim0 is low
 xsb rb trim0 vpre vdda sg13_lv_pmos w=1u l=0.13u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u
-xprc rc ib_v2i vdda vdda sg13_lv_pmos w=1.84u l=2u ng=1 as=0.55p ad=0.55p ps=4.2u pd=4.2u ; 4.6 uA while trim1 is low
+xprc rc ib_v2i vdda vdda sg13_lv_pmos w=1.67u l=2u ng=1 as=0.5p ad=0.5p ps=3.9u pd=3.9u ; 4.2 uA while trim1 is low
 xsc rc trim1 vpre vdda sg13_lv_pmos w=1u l=0.13u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u
-xrrp vpre vssa vssa rppd w=0.5u l=89.5u ; Rs/2
-xroc vdda vpre vssa rppd w=0.5u l=378.5u ; Roff/2
+xrrp vpre vssa vssa rppd w=0.5u l=98.5u ; Rs/2
+xroc vdda vpre vssa rppd w=0.5u l=416.5u ; Roff/2
 cw_rb rb vssa 2f ; estimate
 cw_rc rc vssa 2f ; estimate
 cw_vpre vpre vssa 5f ; estimate

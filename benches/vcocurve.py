@@ -30,7 +30,7 @@ def settle_time(vctrl, first=False):
 def measure_time(vctrl):
     """Window for one level: six periods or more at the slowest code's f(0.35 V)."""
     if vctrl < 0.5:
-        return 120e-9
+        return 100e-9
     return 50e-9 if vctrl < 0.9 else 30e-9
 
 

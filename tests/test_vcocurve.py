@@ -12,7 +12,7 @@ CASES = Path(__file__).parent / "cases"
 VDD = 1.2
 
 
-def clock(vctrls, freqs, step=20e-12):
+def clock(vctrls, freqs, step=10e-12):
     """Sine clock of the given frequency in each level, phase continuous across steps."""
     starts, _, ends = vcocurve.level_times(vctrls)
     t = np.arange(0.0, ends[-1], step)
@@ -26,9 +26,9 @@ def clock(vctrls, freqs, step=20e-12):
 
 def test_level_times_known():
     starts, begins, ends = vcocurve.level_times([0.35, 0.75, 1.2])
-    assert starts == pytest.approx([20e-9, 170e-9, 280e-9])
-    assert begins == pytest.approx([50e-9, 230e-9, 340e-9])
-    assert ends == pytest.approx([170e-9, 280e-9, 370e-9])
+    assert starts == pytest.approx([20e-9, 150e-9, 260e-9])
+    assert begins == pytest.approx([50e-9, 210e-9, 320e-9])
+    assert ends == pytest.approx([150e-9, 260e-9, 350e-9])
 
 
 def test_control_pwl_steps_at_level_starts():
@@ -36,14 +36,14 @@ def test_control_pwl_steps_at_level_starts():
     values = [float(x) for x in text.split()]
     points = list(zip(values[0::2], values[1::2]))
     assert points[0] == (0.0, 0.35)
-    assert points[1] == pytest.approx((170e-9 - vcocurve.T_EDGE, 0.35))
-    assert points[2] == pytest.approx((170e-9, 0.75))
-    assert points[3] == pytest.approx((280e-9, 0.75))
+    assert points[1] == pytest.approx((150e-9 - vcocurve.T_EDGE, 0.35))
+    assert points[2] == pytest.approx((150e-9, 0.75))
+    assert points[3] == pytest.approx((260e-9, 0.75))
     times = [p[0] for p in points]
     assert all(b > a for a, b in zip(times, times[1:]))
 
 
-@pytest.mark.parametrize("freqs", [[40e6, 150e6, 330e6], [330e6, 200e6, 150e6]])
+@pytest.mark.parametrize("freqs", [[50e6, 150e6, 330e6], [330e6, 200e6, 150e6]])
 def test_frequencies_known_answer_both_orders(freqs):
     vctrls = [0.35, 0.75, 1.2]
     result = vcocurve.frequencies(clock(vctrls, freqs), vctrls, VDD)
