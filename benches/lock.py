@@ -14,7 +14,7 @@ sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
 from meas import lock, spiceio, trim  # noqa: E402
-from vcocurve import run_deck, vco_curve  # noqa: E402
+from vcocurve import run_deck, stdcell_spice, vco_curve  # noqa: E402
 
 # range, integer, fraction, stop time, band edges
 CASES = {
@@ -38,16 +38,6 @@ MIN_DIV_EDGES = 100
 # filter values for the printed crossover, at their nominal size
 ICP = 20e-6
 R1 = 4.8e3
-
-
-def stdcell_spice():
-    """The kit's standard-cell netlist, which the logic's boundary buffers come from."""
-    if "PDK_ROOT" not in os.environ:
-        raise SystemExit("PDK_ROOT is not set")
-    path = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
-    if not path.exists():
-        raise SystemExit(f"missing {path}")
-    return path
 
 
 def write_params(path, case, code, env, setting):

@@ -16,8 +16,17 @@ from meas import edges, spiceio  # noqa: E402
 T_START = 20e-9
 T_EDGE = 0.1e-9
 MIN_EDGES = 3
-STDCELL = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 
+
+
+def stdcell_spice():
+    """The kit's standard-cell netlist, for the clock buffer's cells and the logic's boundary."""
+    if "PDK_ROOT" not in os.environ:
+        raise SystemExit("PDK_ROOT is not set")
+    path = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+    if not path.exists():
+        raise SystemExit(f"missing {path}")
+    return path
 
 def settle_time(vctrl, first=False):
     """Wait before a level's window. The first level starts from its own operating point and
@@ -71,7 +80,7 @@ def write_deck(path, range_bit, code, vctrls, env, reltol=RELTOL, max_step=MAX_S
         f"* vco curve, range {range_bit}, code {code}",
         f".include {env['SIGNOFF_HEADER']}",
         f".include {env['SIGNOFF_NETLIST']}",
-        f".include {STDCELL}",
+        f".include {stdcell_spice()}",
         "",
         f"vdda vdda_src 0 {vdd}",
         "rdda vdda_src vdda 0.5",
