@@ -23,12 +23,13 @@ CASES = {
     "idd": dict(range_bit=1, n_int=60, frac=0, stop=lock.IDD_SPAN[1] + 0.05e-6, band=(120e6, 240e6)),
 }
 
-# Integration. The clean setting was chosen on lock_low at tt against gear, reltol 2e-4,
-# xtrtol 7 (doc/failures.rst). A whole run cannot hold its 13 transients at that setting
-# within the CI time, so the whole run asks for the fast one, which reads the 8-cycle error
-# pessimistically (FRACN_LOCK_SETTING=fast, set by make test).
+# Integration. On lock_low at tt no setting cheaper than gear at reltol 2e-4 with xtrtol 7
+# agreed with it within 50 ppm and 1 mV (doc/failures.rst), so that reference is the clean
+# setting. A whole run cannot hold its 13 lock transients at that cost within the CI time,
+# so it asks for the fast one, which reads the 8-cycle error pessimistically
+# (FRACN_LOCK_SETTING=fast, set by make test).
 SETTINGS = {
-    "clean": dict(method="gear", reltol=2e-3, xtrtol=1),
+    "clean": dict(method="gear", reltol=2e-4, xtrtol=7),
     "fast": dict(method="trap", reltol=5e-3, xtrtol=1),
 }
 

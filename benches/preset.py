@@ -10,7 +10,7 @@ sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
 from meas import preset, spiceio, trim  # noqa: E402
-from vcocurve import STDCELL, run_deck, vco_curve  # noqa: E402
+from vcocurve import run_deck, stdcell_spice, vco_curve  # noqa: E402
 
 T_RAMP = 0.2e-6
 T_RELEASE = 2e-6
@@ -34,7 +34,7 @@ def write_deck(path, range_bit, code, env):
         f"* preset, range {range_bit}, code {code}",
         f".include {env['SIGNOFF_HEADER']}",
         f".include {env['SIGNOFF_NETLIST']}",
-        f".include {STDCELL}",
+        f".include {stdcell_spice()}",
         "",
         "* supplies from zero, the filter on its own source so its current can be read",
         f"vdda vdda_src 0 pwl(0 0 {T_RAMP} {vdd})",

@@ -132,7 +132,8 @@ First review (DR1 to DR16)
        cannot hold.
      - Degrades margin
      - The follower sources 40 uA and sinks 20 uA with margin.
-     - idle_buf row at both temperature ends; the idle_step bench.
+     - idle_buf row in all four pump states at both temperature ends at every corner;
+       the idle_step bench is for information and has no row.
 
 Second review (R2-1 to R2-5)
 ----------------------------
@@ -193,3 +194,113 @@ the description of the part that is not built yet.
      - The sweep runs all 32 words at the bottom and top of each range (N = 15 and 29,
        30 and 59) and reports the worst spur and the total of reversed cycles.
      - Not built yet: the model's spur bench. Listed in ``signoff/pending``.
+
+Failing cases of the first whole loop (FC1 to FC10)
+---------------------------------------------------
+
+A third reading ran or read the first whole loop (commit 7cd1b92) outside the project.
+Each case it found is below with what was done about it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 12 26 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - FC1
+     - Any XSPICE device lowers trtol to 1 for the whole circuit, which is why the lock
+       decks need three times the points, and the fast lock setting reads the 8-cycle
+       error through numerical phase noise (0.198% at tt against 0.080% at gear 2e-3).
+     - Blocks lock_low_typical
+     - The cause is corrected in doc/failures.rst. The lock deck is a plain deck whose
+       setting is chosen against the reference (gear 2e-4, ``xtrtol=7``): no cheaper
+       setting agreed within 50 ppm and 1 mV, so the reference is the clean setting of
+       ``make lock``. It does not fit the CI time (84 minutes for lock_low under load),
+       so the whole run keeps the fast setting and lock_low_typical stays pending with
+       three recorded attempts. The supply-current bench locks at 240 MHz and reads
+       cycles 65 to 72 (18.3 us), failing unless the output is within 0.1% there.
+     - The four lock_low runs of doc/failures.rst; lock and idd benches in the whole run.
+   * - FC2
+     - The band and curve decks hold no XSPICE device and ran at trtol 7 with the
+       default reltol, reading 1 to 2% slow at 0.60 V.
+     - Degrades band rows and the trim choice
+     - The curve deck's setting is chosen against gear at reltol 1e-6 with a 5 ps step,
+       every frequency within 0.2% (benches/vcocurve.py).
+     - band bench; the lock benches' trim search.
+   * - FC3
+     - The square-law V2I put 1.43 times the planned loop gain at the low-range lock
+       target at tt, -40 C, and 0.31 times in the high range at ss_cold.
+     - Blocks lock rows in steady operation
+     - The V2I holds its source at vctrl with an amplifier, so the current is vctrl over
+       Rs less an offset current set by a resistor from vdda. Each code spans about 3.2
+       times with trim steps of 1.27, and the band bench prints Kvco and the gain g at
+       each lock target and band bottom. The lock benches print ``kvco_mhz_per_v`` and
+       ``crossover_khz``.
+     - band bench at every corner, -40 and 125 C; lock benches.
+   * - FC4
+     - The replica preset fixed a current, so the loop started 14% below lock at
+       ss_cold and 54% above at ff_hot.
+     - Blocks lock rows at corners
+     - The preset is a frequency-locked loop during reset that sets f_vco C_vco =
+       f_ref C_ref, about 7% above the band top, whatever the V2I and ring do. The
+       project row preset_freq (0 to 15%) holds it.
+     - preset bench, both ranges, at every corner; lock benches.
+   * - FC5
+     - The PFD's reset delay ran 234 to 525 ps with 59 ps of skew, and the one-shot 61.9
+       to 100.4 ns, past a 40%-duty reference's high time.
+     - Degrades dead zone and the timed offset
+     - The reset node is read by an NMOS letting go of a falling RC node, which offsets
+       the gate delays, and the complements come through pass gates. The one-shot's
+       ramp capacitor is 1% smaller. Project rows pfd_reset_delay, pfd_skew,
+       oneshot_width and oneshot_end.
+     - pfd and oneshot benches at every corner and both temperatures; the crossed
+       corners (``make crossed``).
+   * - FC6
+     - Several blocks and internal nets had no wire capacitance, the curve deck loaded
+       the ring with a kit inverter, and the pump decks held the bias outputs with ideal
+       sources.
+     - Degrades every figure a little
+     - Estimated wire loads on the internal nets of every block; the curve deck loads
+       the ring with the clock buffer; the pump, follower and idle-step decks load the
+       bias block with the real one-shot, filter and V2I.
+     - Every bench.
+   * - FC7
+     - The README and DR5, DR16 claimed runs that the whole run did not make, and
+       several figures named no run.
+     - Misleads the reader
+     - The README's table names the run of every figure. cp_mismatch now runs its 30
+       samples at every corner. DR16 is covered by the follower bench in all four pump
+       states; idle_step has no row and is for information. Figures in
+       doc/failures.rst name their runs or say they were hand runs not kept.
+     - Reading of the README and doc/failures.rst.
+   * - FC8
+     - The preset follower is a feedback amplifier with no stability bench.
+     - Hides a possible oscillation at power-up
+     - A loop-break bench for the follower over 0.35 to 0.75 V with the loop filter and
+       V2I as load, and the project row preset_follower_stability (60 degrees).
+     - preset_buf bench at every corner, -40 and 125 C.
+   * - FC9
+     - The tests missed a one-cycle shift of the 32-cycle span, a worst pick in the
+       follower post script, modulus 12 and 64, a silently shortened comparison, the
+       NTF of the modulator's output, and benches/vcocurve.py.
+     - Lets a measurement bug through
+     - The span now starts at the bench's first reference edge and a test fails when it
+       moves by one or eight cycles; tests for the worst pick in both orders, for the RTL
+       at modulus 12 and 64, for an exact step count, for the output spectrum against
+       the rounded NTF band by band, and for the curve deck's measurements.
+     - tests/test_lock.py, test_idle_buf_post.py, test_logic.py, test_vcocurve.py.
+   * - FC10
+     - The NTF plot named no generator and hid one curve, a test case had no generator,
+       the CPU table was not the script's output, a deck was run by nothing, and three
+       files fell back to fixed tool paths.
+     - Misleads the reader
+     - The plot names logic/plot_ntf.py and shows the difference in its own panel; the
+       two-pole case has tests/cases/loopbreak_two_pole.py and a test against it;
+       .ci/run prints doc/cputable.py's table of the whole run; the unused logic deck
+       is removed; the kit and vlnggen paths come from PDK_ROOT and ngspice's own
+       folder, and a missing one fails.
+     - tests/test_loopbreak.py; .ci/run's output.
+

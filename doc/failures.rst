@@ -206,6 +206,37 @@ Loose integration adds VCO phase noise
    trtol 1, the design review (FC1) measured 2.9 ps rms at gear and reltol 2e-3 at
    239 MHz, 46 ps with ``xtrtol=7``, and 1.4 ps at reltol 2e-4 with ``xtrtol=7``.
 
+Lock deck integration chosen against a reference
+   Four runs of lock_low at tt (signoff sim, schematic of commit 7cd1b92, the four in
+   parallel with two to four other simulations on the machine) against the reference
+   solution, gear at reltol 2e-4 with ``xtrtol=7``:
+
+   ===========================  ==========  ============  =========  ==========  ==========
+   Setting                      8-cycle     settled       32-cycle   rms period  bench wall
+                                error       vctrl         error      deviation   time
+   ===========================  ==========  ============  =========  ==========  ==========
+   gear 2e-4, xtrtol 7 (ref.)   0.0897%     570.12 mV     24.3 ppm   0.74%       84 min
+   gear 2e-3, trtol 1           0.0805%     569.81 mV     27.1 ppm   0.66%       71 min
+   gear 5e-4, xtrtol 7          0.0996%     571.30 mV     31.4 ppm   0.81%       64 min
+   gear 1e-3, xtrtol 7          0.2518%     574.68 mV     15.9 ppm   1.31%       45 min
+   ===========================  ==========  ============  =========  ==========  ==========
+
+   The criterion is 50 ppm on the worst 8-cycle error and 1 mV on the settled vctrl.
+   Gear at 2e-3 reads 92 ppm low (0.3 mV), gear at 5e-4 with xtrtol 7 reads 100 ppm
+   high and 1.2 mV, and gear at 1e-3 with xtrtol 7 is far off, so no setting cheaper than
+   the reference passes, and the reference becomes the lock benches' clean setting. It
+   meets lock_low_typical on that circuit (0.0897%, lock at 11.75 us). Its cost does not
+   fit the CI time: 84 minutes for lock_low under load, and lock_high runs twice the
+   VCO cycles, so the 13 lock transients of a whole run need about 1,200 CPU minutes, or
+   150 minutes on 8 cores. The seed runs alone at a faster setting do not change that,
+   because a single lock_high at the clean setting already fills the CI time. The whole
+   run therefore keeps the fast setting (trapezoidal, reltol 5e-3, 21 minutes for
+   lock_low in the last whole run), which reads the 8-cycle error pessimistically
+   (0.198% at tt in that run), and ``make lock`` runs the clean one. These are the three
+   recorded attempts to make a clean setting fit the CI time (gear 2e-3, gear 5e-4 with
+   xtrtol 7, gear 1e-3 with xtrtol 7). lock_low_typical stays pending on them. The cost
+   per point is PSP evaluation, so a smaller device count in the loop is the next lever.
+
 lock_low misses 0.1% at tt
    Three attempts, each a lock_low run at tt on the schematic with the lock decks'
    trapezoidal steps at reltol 5e-3:
