@@ -3,12 +3,12 @@
 
 * The amplifier holds s1 at vctrl, so the pass current is vctrl/Rs less the offset
 * current of Roff, and no threshold enters the curve. It starts at
-* vdda Rs/(Rs + Roff), 0.23 V at 1.2 V, which sets each code's span near 3.2.
+* vdda Rs/(Rs + Roff), 0.23 V at 1.2 V, which sets each code's span near 3.
 
 * input pair
 xma o vctrl tail vssa sg13_lv_nmos w=8u l=1u ng=2 as=2.4p ad=2.4p ps=17u pd=17u ; small, so its twin adds little to the s1 pole
 xmb m s1 tail vssa sg13_lv_nmos w=8u l=1u ng=2 as=2.4p ad=2.4p ps=17u pd=17u ; matches xma
-xcin vctrl vssa cap_cmim w=11u l=11u ; 0.19 pF, with the gate of xma the 0.25 pF that the filter's C3 counts on
+xcin vctrl vssa cap_cmim w=11u l=11u ; with the gate of xma about 0.2 pF, the share of C3 that the filter counts on
 xmt tail tn vssa vssa sg13_lv_nmos w=2u l=10u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u ; 2.5 uA tail, so the loop gain holds over the window
 xml m m vdda vdda sg13_lv_pmos w=4u l=2u ng=1 as=1.2p ad=1.2p ps=8.6u pd=8.6u ; load diode on the feedback side
 xmo o m vdda vdda sg13_lv_pmos w=4u l=2u ng=1 as=1.2p ad=1.2p ps=8.6u pd=8.6u ; load copy, drives the pass gate
@@ -68,10 +68,10 @@ cw_xs xs vssa 3f ; estimate
 * preset replica, Rs and Roff at half value fed with twice the band-top pass current
 * of code 0, less the share that each trim bit adds to the mirror
 xpb ib_v2i ib_v2i vdda vdda sg13_lv_pmos w=4u l=2u ng=1 as=1.2p ad=1.2p ps=8.6u pd=8.6u ; takes the 10 uA reference
-xpr vpre ib_v2i vdda vdda sg13_lv_pmos w=2.18u l=2u ng=1 as=0.65p ad=0.65p ps=5u pd=5u ; 5.5 uA, the share left at code 3
-xprb rb ib_v2i vdda vdda sg13_lv_pmos w=0.95u l=2u ng=1 as=0.29p ad=0.29p ps=2.5u pd=2.5u ; 2.4 uA while trim0 is low
+xpr vpre ib_v2i vdda vdda sg13_lv_pmos w=1.74u l=2u ng=1 as=0.52p ad=0.52p ps=4.5u pd=4.5u ; 4.4 uA, the share left at code 3
+xprb rb ib_v2i vdda vdda sg13_lv_pmos w=0.76u l=2u ng=1 as=0.23p ad=0.23p ps=2.1u pd=2.1u ; 1.9 uA while trim0 is low
 xsb rb trim0 vpre vdda sg13_lv_pmos w=1u l=0.13u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u
-xprc rc ib_v2i vdda vdda sg13_lv_pmos w=1.67u l=2u ng=1 as=0.5p ad=0.5p ps=3.9u pd=3.9u ; 4.2 uA while trim1 is low
+xprc rc ib_v2i vdda vdda sg13_lv_pmos w=1.34u l=2u ng=1 as=0.4p ad=0.4p ps=3.3u pd=3.3u ; 3.4 uA while trim1 is low
 xsc rc trim1 vpre vdda sg13_lv_pmos w=1u l=0.13u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u
 xrrp vpre vssa vssa rppd w=0.5u l=98.5u ; Rs/2
 xroc vdda vpre vssa rppd w=0.5u l=416.5u ; Roff/2
