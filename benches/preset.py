@@ -65,7 +65,7 @@ def write_deck(path, range_bit, code, env):
         "* the V2I replica output is left on its own net",
         "xbias ibias vdda vdda ib_v2i ib_pre nbias ncas pbias pcas vdda vssa bias",
         "xflt vpump vctrl rst_n ib_pre ref clk_div range vdd_flt vssa filter",
-        "xv2i vctrl range trim1 trim0 ivco vpre_v2i ib_v2i vdda vssa v2i",
+        "xv2i vctrl range trim1 trim0 ivco ib_v2i vdda vssa v2i",
         "xvco ivco ring vdda vssa vco",
         "xout ring clk_out vdda vssa outbuf",
         "xclk ring clk_div vddd vssd clkbuf",

@@ -17,7 +17,7 @@ xbuf vin vfb c1top vpump rst_n ib_pre pen vdda vssa presetbuf
 xnet vpump vctrl c1top vssa loopfilter
 cw_vpump vpump vssa 20f
 cw_vctrl vctrl vssa 15f
-xv2i vctrl vssa vssa vssa ivco vpre_v2i ib_v2i vdda vssa v2i
+xv2i vctrl vssa vssa vssa ivco ib_v2i vdda vssa v2i
 xvco ivco ring vdda vssa vco
 
 * Signoff supplies only the cells that a deck instantiates by name, so an unpowered filter
