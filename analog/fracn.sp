@@ -5,8 +5,8 @@ xpfd ref div rst_n up upb dn dnb vdda vssa pfd
 xone ref rst_n off offb ib_os vdda vssa oneshot
 xcp up upb dn dnb off offb vpump vidle nbias ncas pbias pcas vdda vssa cp
 xbuf vpump vidle vidle ib_buf vdda vssa idlebuf
-xflt vpump vctrl rst_n ib_pre ref clk_div range vdda vssa filter
-xv2i vctrl range trim1 trim0 ivco ib_v2i vdda vssa v2i
+xflt vpump vctrl vpre rst_n ib_pre vdda vssa filter
+xv2i vctrl range trim1 trim0 ivco vpre ib_v2i vdda vssa v2i
 xvco ivco ring vdda vssa vco
 xout ring clk_out vdda vssa outbuf
 xclk ring clk_div vddd vssd clkbuf

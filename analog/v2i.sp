@@ -1,5 +1,5 @@
-* v2i: control-voltage to current converter with range, trim and limit
-.subckt v2i vctrl range trim1 trim0 ivco ib_v2i vdda vssa
+* v2i: control-voltage to current converter with range, trim, limit and preset replica
+.subckt v2i vctrl range trim1 trim0 ivco vpre ib_v2i vdda vssa
 
 * The amplifier holds s1 at vctrl, so the pass current is vctrl/Rs less the offset
 * current of Roff, and no threshold enters the curve. It starts at
@@ -65,6 +65,17 @@ xpe xs xs vdda vdda sg13_lv_pmos w=4u l=1u ng=1 as=1.2p ad=1.2p ps=8.6u pd=8.6u 
 xpe2 ivco xs vdda vdda sg13_lv_pmos w=8u l=1u ng=2 as=2.4p ad=2.4p ps=17u pd=17u ; twice the excess, cancels it at the output
 cw_xs xs vssa 3f ; estimate
 
-* limit reference
+* preset replica, Rs and Roff at half value fed with twice the band-top pass current
+* of code 0, less the share that each trim bit adds to the mirror
 xpb ib_v2i ib_v2i vdda vdda sg13_lv_pmos w=4u l=2u ng=1 as=1.2p ad=1.2p ps=8.6u pd=8.6u ; takes the 10 uA reference
+xpr vpre ib_v2i vdda vdda sg13_lv_pmos w=1.74u l=2u ng=1 as=0.52p ad=0.52p ps=4.5u pd=4.5u ; 4.4 uA, the share left at code 3
+xprb rb ib_v2i vdda vdda sg13_lv_pmos w=0.76u l=2u ng=1 as=0.23p ad=0.23p ps=2.1u pd=2.1u ; 1.9 uA while trim0 is low
+xsb rb trim0 vpre vdda sg13_lv_pmos w=1u l=0.13u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u
+xprc rc ib_v2i vdda vdda sg13_lv_pmos w=1.34u l=2u ng=1 as=0.4p ad=0.4p ps=3.3u pd=3.3u ; 3.4 uA while trim1 is low
+xsc rc trim1 vpre vdda sg13_lv_pmos w=1u l=0.13u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u
+xrrp vpre vssa vssa rppd w=0.5u l=98.5u ; Rs/2
+xroc vdda vpre vssa rppd w=0.5u l=411.5u ; Roff/2
+cw_rb rb vssa 2f ; estimate
+cw_rc rc vssa 2f ; estimate
+cw_vpre vpre vssa 5f ; estimate
 .ends v2i

@@ -10,9 +10,9 @@ rref ref_src ref 1k
 xone ref rst_n os_off os_offb ib_os vdda 0 oneshot
 cw_os_off os_off 0 8f
 cw_os_offb os_offb 0 8f
-xflt vpump vctrl rst_n ib_pre ref 0 0 vdda 0 filter
+xflt vpump vctrl vpre rst_n ib_pre vdda 0 filter
 * ivco goes to vdda, the ring adds nothing to the bias load
-xv2i vctrl 0 0 0 vdda ib_v2i vdda 0 v2i
+xv2i vctrl 0 0 0 vdda vpre ib_v2i vdda 0 v2i
 cw_vpump vpump 0 20f
 
 * the real follower on the idle node

@@ -68,9 +68,9 @@ set num_threads=1
 * XSPICE devices make ngspice drop trtol to 1 for the whole circuit; the setting in
 * lock.params restores it, as chosen against a reference solution
 set xtrtol=$&xtrtol
-save v(clk_out) v(vctrl) v(div) v(xdut.xflt.vpre) v(xdut.vpump) v(xdut.xflt.c1top) i(vdda)
+save v(clk_out) v(vctrl) v(div) v(xdut.vpre) v(xdut.vpump) v(xdut.xflt.c1top) i(vdda)
 tran 1n $&tstop
-wrdata out.txt v(clk_out) v(vctrl) v(div) v(xdut.xflt.vpre) v(xdut.vpump) v(xdut.xflt.c1top) i(vdda)
+wrdata out.txt v(clk_out) v(vctrl) v(div) v(xdut.vpre) v(xdut.vpump) v(xdut.xflt.c1top) i(vdda)
 quit
 .endc
 .end

@@ -42,9 +42,9 @@ cw_offb offb 0 8f
 xcp up upb dn dnb off offb vpump vidle nbias ncas pbias pcas vdda 0 cp
 xbuf vpump vidle vidle ib_buf vdda 0 idlebuf
 cw_vidle vidle 0 20f
-xflt vpump vctrl rst_n ib_pre ref 0 0 vdda 0 filter
+xflt vpump vctrl vpre rst_n ib_pre vdda 0 filter
 * ivco goes to vdda because a running ring would only slow the run
-xv2i vctrl 0 0 0 vdda ib_v2i vdda 0 v2i
+xv2i vctrl 0 0 0 vdda vpre ib_v2i vdda 0 v2i
 vp vpump 0 0.55
 
 .control

@@ -4,7 +4,7 @@ ibias ibias 0 10u
 vdda vdda 0 {vdd}
 vssa vssa 0 0
 
-* references as during reset, the FLL's supply node held at vdda like its enable switch
+* references as during reset, the preset rail held at vdda like its enable switch
 xbias ibias ib_os ib_buf ib_v2i ib_pre nbias ncas pbias pcas vdda vssa bias
 vos ib_os 0 0.6
 vbuf ib_buf 0 0.6
@@ -17,12 +17,12 @@ xbuf vin vfb c1top vpump rst_n ib_pre pen vdda vssa presetbuf
 xnet vpump vctrl c1top vssa loopfilter
 cw_vpump vpump vssa 20f
 cw_vctrl vctrl vssa 15f
-xv2i vctrl vssa vssa vssa ivco ib_v2i vdda vssa v2i
+xv2i vctrl vssa vssa vssa ivco vpre_v2i ib_v2i vdda vssa v2i
 xvco ivco ring vdda vssa vco
 
 * Signoff supplies only the cells that a deck instantiates by name, so an unpowered filter
 * brings in the file that holds the follower and the loop filter.
-xidle vssa vssa vssa vssa vssa vssa vssa vssa vssa filter
+xidle vssa vssa vssa vssa vssa vssa vssa filter
 
 * closed for DC, open for AC
 lbreak c1top vfb 1e6

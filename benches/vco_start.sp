@@ -29,7 +29,7 @@ rctrl ctrl_src vctrl 82k
 cw_vctrl vctrl vssa 15f
 
 xbias ibias vdda vdda ib_v2i vdda nbias ncas pbias pcas vdda vssa bias
-xv2i vctrl range trim1 trim0 ivco ib_v2i vdda vssa v2i
+xv2i vctrl range trim1 trim0 ivco vpre ib_v2i vdda vssa v2i
 xvco ivco ring vdda vssa vco
 xout ring clk_out vdda vssa outbuf
 xclk ring clk_div vddd vssd clkbuf

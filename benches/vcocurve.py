@@ -101,7 +101,7 @@ def write_deck(path, range_bit, code, vctrls, env, reltol=RELTOL, max_step=MAX_S
         "cw_vctrl vctrl vssa 15f",
         "",
         "xbias ibias vdda vdda ib_v2i vdda nbias ncas pbias pcas vdda vssa bias",
-        "xv2i vctrl range trim1 trim0 ivco ib_v2i vdda vssa v2i",
+        "xv2i vctrl range trim1 trim0 ivco vpre ib_v2i vdda vssa v2i",
         "xvco ivco ring vdda vssa vco",
         "xout ring clk_out vdda vssa outbuf",
         "cw_ring ring vssa 5f",
