@@ -136,33 +136,35 @@ C1 reached only 0.47 V at 2 us
 Preset static error at ss_cold
    The short-channel pair and mirror of the preset follower saw unequal drain voltages,
    leaving 27 mV at ss_cold (preset bench). Longer (1 um) devices and wider loads left
-   14.1 mV. With the frequency-locked preset the follower's loop gain is about 25 dB
-   (tt, 0.55 V), so it settles (output less the diode level) over that gain from vpre:
-   3.6 mV at tt, 22.1 mV at ss_cold and 10.5 mV at ff_hot (preset bench, schematic).
-   The frequency lock corrects the VCO for this error, but the row holds C1 itself. Open:
-   a follower with more gain.
+   14.1 mV. With the reworked V2I and its replica the follower leaves 4.5 mV at tt,
+   5.2 mV at ss_cold and 13.2 mV at ff_hot (preset bench, schematic). Open: a follower
+   with more gain at the same speed.
 
-The replica preset missed the target at the corners
+The replica preset misses the target at the corners
    With rst_n held low the output ran at 142 MHz in the low range at tt (+20% against
    118 MHz), 102 MHz at ss_cold (-14%) and 183 MHz at ff_hot (+54%) (design review FC4,
-   runs outside the project). The replica fixed a current, while the ring's frequency per
-   current moves about 1.5 times over corners. Fix: the preset is now a frequency-locked
-   loop. While rst_n is low, the reference and the VCO's own clock each switch a MIM
-   capacitor against a source follower, and the mirrored difference integrates on vpre
-   until f_vco C_vco = f_ref C_ref, about 7% above the band top (preset bench, schematic:
-   +6.1 to +7.6% at tt, +10.3 to +12.1% at ff_hot, and -1.6% low and -5.9% high range at
-   ss_cold with the first V2I, whose high range tops out near 230 MHz there).
+   runs outside the project). The replica fixes a current, while the ring's frequency per
+   current moves about 1.5 times over corners. A frequency-locked preset was built: while
+   rst_n is low, the reference and the VCO's own clock each switch a MIM capacitor against
+   a source follower, and the mirrored difference integrates on vpre until f_vco C_vco =
+   f_ref C_ref, about 7% above the band top. With the first V2I it read +6.1 to +7.6% at
+   tt, +10.3 to +12.1% at ff_hot and -1.6 to -5.9% at ss_cold, where that V2I's high
+   range topped out near 230 MHz (preset bench, schematic), and preset_settled held
+   3.6 mV at tt. With the reworked V2I it landed at +11.5% at tt, but C1 ended 12.4 mV
+   from vpre, against the 5 mV that the replica preset had met there. A follower with
+   3 um pair and mirror devices for more gain then made the frequency lock too slow:
+   -24% at tt, -5% at ss_cold and -35% at ff_hot with 29 to 126 mV of error (preset
+   bench, schematic). Not fixed: the preset stays on the V2I replica (redrawn for the new
+   V2I), with the follower split into its own subcircuit for the loop-break bench. The
+   frequency-locked preset needs a follower with more gain and the same speed (a
+   cascode), and it adds 45 devices to every lock transient.
 
-Frequency-locked preset, first cuts
-   Hand runs at tt (schematic, kept only as the preset bench's settings): an 8.5 pF
-   smoothing capacitor on the reference side threw vpre to 1.17 V by 0.4 us through the
-   mirror, and the high range released at +26%; it is now 2 pF. With the follower's
-   0.6 mA tail C1 slewed at 1 V/us and the integrator ran ahead, overshooting to 188 MHz;
-   the tail is now 1.2 mA and the C1 switch 40 um. Without the vpump switch the VCO
-   started 0.4 us late and wound up; the switch stays. The first capacitor ratio put both
-   ranges 15% high because the switches and wiring add to C_vco; the reference
-   capacitors are now 16.9 um square. A 0.34 pF integrator overshot to 362 MHz at ff_hot
-   and rang below target; it stays 0.73 pF.
+   The first cuts of the frequency lock, in hand runs at tt (schematic, not kept): an
+   8.5 pF smoothing capacitor on the reference side threw vpre to 1.17 V by 0.4 us
+   through the mirror; a 0.6 mA follower tail let the integrator run ahead and overshoot
+   to 188 MHz; without the vpump switch the VCO started 0.4 us late and wound up; the
+   first capacitor ratio put both ranges 15% high because the switches and wiring add to
+   C_vco; a 0.34 pF integrator overshot to 362 MHz at ff_hot.
 
 Output duty cycle 60 to 69%
    The three-times sink makes the ring fall faster than it rises. Fix: a lower threshold
@@ -172,9 +174,32 @@ Output duty cycle 60 to 69%
 High band at ss_cold and the ceiling at ff_hot
    At 42 uA the ring runs at about 280 MHz at ss, -40 C but 420 MHz at ff, 125 C, so one
    current limit fixed by the reference cannot both reach 240 MHz at ss_cold and stay under
-   400 MHz at ff_hot. The band bench gives a high-band margin of -5.4% at ss_cold, -40 C
-   and a ceiling of 401 MHz at ff_hot, 125 C. Open: it needs a VCO whose frequency per
-   current varies less over corners, or a limit that tracks the VCO.
+   400 MHz at ff_hot. The band bench gave a high-band margin of -5.4% at ss_cold, -40 C
+   and a ceiling of 401 MHz at ff_hot, 125 C. With the reworked V2I the margin is +0.51%
+   at ss_cold, -40 C (band bench, schematic), but the lock target then sits on the
+   limit's knee, where the gain is 0.05 of nominal, and the ceiling reached 405.8 MHz at
+   ff_hot, 125 C (band bench before the last offset trim). Open: a limit that tracks the
+   ring's frequency per current. A reference of VGS over a resistor was tried: the ring's
+   ripple reached it through the limit's excess node, and f(0.75 V) read 237 MHz after
+   a step against 309.5 MHz from the operating point (tt, hand run). It was taken out.
+
+Loop gain and span of the V2I
+   The first V2I (a degenerated long-channel NMOS) spanned 3.5 to 4 times a code with a
+   square-law curve, which put 1.43 times the planned loop gain at the low-range lock
+   target at tt, -40 C (design review FC3). The V2I now holds its source at vctrl with a
+   small amplifier, so the current is vctrl over Rs less an offset current from vdda, and
+   trim steps are 1.27. The gain g at the lock targets reads 0.69 to 0.99 at tt and
+   ff_hot and 0.74 at ss_cold, -40 C in the low range, but 0.60 and 0.53 at ss_cold,
+   125 C and 0.05 at the high range's knee at ss_cold, -40 C (band bench, schematic), so
+   the window of 0.7 to 1.2 is not held at every corner. Along the way: the output mirror
+   in weak inversion at 1 um changed its ratio from 2.9 to 2.3 over the window (DC
+   sweep, tt, not kept), fixed with W/L 10/2 and 20/2; the amplifier peaked by 11 to
+   15 dB (AC runs, tt, not kept), fixed with a zero resistor, a 2.5 uA tail and 0.9 pF;
+   the amplifier slews for over 100 ns after a large step, so the curve deck gives each
+   control level its own transient; the band bench exited non-zero when a gain could not
+   be read and lost the margins, and now reports the reason and keeps them. The offset
+   resistor was then trimmed from 4.2 to 4.15 Rs, because code 0 started at 60.0 MHz at
+   ff_hot, 125 C (band_low -0.07%); it reads +1.24% after the trim.
 
 Whole loop
 ----------
