@@ -7,22 +7,11 @@ import numpy as np
 
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."))
 
-from meas.edges import crossings  # noqa: E402
+from meas.edges import pulses  # noqa: E402
 from meas.spiceio import read_wrdata  # noqa: E402
 
 WIDTH_WINDOW_NS = (60.0, 100.0)
 PAIR_WINDOW = 2e-9
-
-
-def _pulses(t, v, level):
-    """Rising and falling crossings of every complete high pulse of v."""
-    rises = crossings(t, v, level, +1)
-    falls = crossings(t, v, level, -1)
-    if rises.size == 0 or rises.size != falls.size or np.any(falls <= rises):
-        raise ValueError(f"{rises.size} rising and {falls.size} falling crossings do not form pulses")
-    if np.any(rises[1:] <= falls[:-1]):
-        raise ValueError("pulses overlap")
-    return rises, falls
 
 
 def oneshot_timing(t, ref, off, offb, level):
@@ -32,9 +21,9 @@ def oneshot_timing(t, ref, off, offb, level):
     all at ``level``. Every ref pulse must fire exactly one pulse that starts
     inside it.
     """
-    ref_rise, ref_fall = _pulses(t, ref, level)
-    off_rise, off_fall = _pulses(t, off, level)
-    offb_fall, offb_rise = _pulses(t, -np.asarray(offb, dtype=float), -level)
+    ref_rise, ref_fall = pulses(t, ref, level)
+    off_rise, off_fall = pulses(t, off, level)
+    offb_fall, offb_rise = pulses(t, -np.asarray(offb, dtype=float), -level)
     if off_rise.size != ref_rise.size or offb_fall.size != ref_rise.size:
         raise ValueError(f"{ref_rise.size} ref pulses fired {off_rise.size} off and {offb_fall.size} offb pulses")
     if np.any(np.abs(off_rise - offb_fall) > PAIR_WINDOW) or np.any(np.abs(off_fall - offb_rise) > PAIR_WINDOW):

@@ -7,23 +7,12 @@ import numpy as np
 
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."))
 
-from meas.edges import crossings  # noqa: E402
+from meas.edges import pulses  # noqa: E402
 from meas.spiceio import read_wrdata  # noqa: E402
 
 DELAY_WINDOW_PS = (250.0, 500.0)
 PAIR_WINDOW = 1e-9
 CYCLE_WINDOW = 20e-9
-
-
-def _pulses(t, v, level):
-    """Rising and falling crossings of every complete high pulse of v."""
-    rises = crossings(t, v, level, +1)
-    falls = crossings(t, v, level, -1)
-    if rises.size == 0 or rises.size != falls.size or np.any(falls <= rises):
-        raise ValueError(f"{rises.size} rising and {falls.size} falling crossings do not form pulses")
-    if np.any(rises[1:] <= falls[:-1]):
-        raise ValueError("pulses overlap")
-    return rises, falls
 
 
 def _pair_skew(rises, falls, rises_bar, falls_bar, name):
@@ -43,10 +32,10 @@ def pfd_timing(t, up, upb, dn, dnb, level):
     A cycle's reset delay runs from the later of the UP and DN rising crossings
     to the earlier of their falling crossings, all at ``level``.
     """
-    up_rise, up_fall = _pulses(t, up, level)
-    dn_rise, dn_fall = _pulses(t, dn, level)
-    upb_fall, upb_rise = _pulses(t, -np.asarray(upb, dtype=float), -level)
-    dnb_fall, dnb_rise = _pulses(t, -np.asarray(dnb, dtype=float), -level)
+    up_rise, up_fall = pulses(t, up, level)
+    dn_rise, dn_fall = pulses(t, dn, level)
+    upb_fall, upb_rise = pulses(t, -np.asarray(upb, dtype=float), -level)
+    dnb_fall, dnb_rise = pulses(t, -np.asarray(dnb, dtype=float), -level)
     skew = max(_pair_skew(up_rise, up_fall, upb_rise, upb_fall, "UP"),
                _pair_skew(dn_rise, dn_fall, dnb_rise, dnb_fall, "DN"))
     if up_rise.size != dn_rise.size or np.any(np.abs(up_rise - dn_rise) > CYCLE_WINDOW):

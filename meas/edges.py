@@ -35,6 +35,17 @@ def crossings(t, v, level, direction=+1):
     return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
 
 
+def pulses(t, v, level):
+    """Rising and falling crossings of every complete high pulse of v."""
+    rises = crossings(t, v, level, +1)
+    falls = crossings(t, v, level, -1)
+    if rises.size == 0 or rises.size != falls.size or np.any(falls <= rises):
+        raise ValueError(f"{rises.size} rising and {falls.size} falling crossings do not form pulses")
+    if np.any(rises[1:] <= falls[:-1]):
+        raise ValueError("pulses overlap")
+    return rises, falls
+
+
 def _check_edges(times, least=3):
     times = np.asarray(times, dtype=float)
     if times.ndim != 1 or times.size < least:

@@ -77,3 +77,13 @@ def test_window_without_edges_raises():
     times = np.arange(100) / 100e6
     with pytest.raises(ValueError):
         edges.worst_window_error(times, 100e6, 0.0, 5e-6, 2e-6, 0.25e-6)
+
+
+def test_pulses_known_and_garbled():
+    t = np.linspace(0, 10, 1001)
+    v = ((t > 2) & (t < 4)) | ((t > 6) & (t < 7.5))
+    rises, falls = edges.pulses(t, v.astype(float), 0.5)
+    assert rises == pytest.approx([2.005, 6.005], abs=0.01)
+    assert falls == pytest.approx([3.995, 7.495], abs=0.01)
+    with pytest.raises(ValueError):
+        edges.pulses(t, (t > 2).astype(float), 0.5)
