@@ -33,8 +33,8 @@ SETTINGS = {
     "fast": dict(method="trap", reltol=5e-3, xtrtol=1),
 }
 
-# least divider edges after release, against about 120 at 4 MHz
-MIN_DIV_EDGES = 100
+# least share of the divider edges that 4 MHz gives after release
+MIN_DIV_SHARE = 0.8
 
 # filter values for the printed crossover, at their nominal size
 ICP = 20e-6
@@ -101,11 +101,12 @@ def main():
 
     data = spiceio.read_wrdata(workdir / "out.txt")
     result = lock.evaluate(data, case, vdd)
-    if result["div_edges"] < MIN_DIV_EDGES:
+    least = int(MIN_DIV_SHARE * (case["stop"] - lock.RELEASE) * lock.FREF)
+    if result["div_edges"] < least:
         for key, value in result.items():
             if np.isfinite(value):
                 print(f"{key} = {value:.6g}")
-        raise SystemExit(f"only {result['div_edges']} divider edges after release, expected {MIN_DIV_EDGES} or more")
+        raise SystemExit(f"only {result['div_edges']} divider edges after release, expected {least} or more")
 
     if mode == "idd":
         if result["idd_freq_err_pct"] > 0.1:
