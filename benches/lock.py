@@ -33,6 +33,12 @@ SETTINGS = {
     "fast": dict(method="trap", reltol=5e-3, xtrtol=1),
 }
 
+# Trapezoidal steps can stop with "Timestep too small" (a mismatch sample of lock_low did at
+# 20 us). Such a run is repeated once with gear at reltol 1e-3 and xtrtol 7, which read the
+# 32-cycle frequency within 9 ppm of the reference on lock_low at tt but the 8-cycle error
+# at 0.25%, so the bench says when it fell back.
+FALLBACK = dict(method="gear", reltol=1e-3, xtrtol=7)
+
 # least share of the divider edges that 4 MHz gives after release
 MIN_DIV_SHARE = 0.8
 
@@ -96,7 +102,17 @@ def main():
     print(f"clean_setting = {int(name == 'clean')}")
     write_params(workdir / "lock.params", case, code, env, SETTINGS[name])
     wall = time.time()
-    run_deck(workdir / "lock.sp", workdir / "lock.log")
+    fallback = 0
+    try:
+        run_deck(workdir / "lock.sp", workdir / "lock.log")
+    except RuntimeError:
+        if "Timestep too small" not in (workdir / "lock.log").read_text(errors="replace"):
+            raise
+        fallback = 1
+        (workdir / "lock.log").rename(workdir / "lock_first.log")
+        write_params(workdir / "lock.params", case, code, env, FALLBACK)
+        run_deck(workdir / "lock.sp", workdir / "lock.log")
+    print(f"fallback_setting = {fallback}")
     print(f"sim_wall_s = {time.time() - wall:.1f}")
 
     data = spiceio.read_wrdata(workdir / "out.txt")
