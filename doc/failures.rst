@@ -262,6 +262,14 @@ Lock deck integration chosen against a reference
    xtrtol 7, gear 1e-3 with xtrtol 7). lock_low_typical stays pending on them. The cost
    per point is PSP evaluation, so a smaller device count in the loop is the next lever.
 
+Trapezoidal steps stop a mismatch sample
+   In the whole run of .ci/run on a clean clone (commit 250de45), lock_low's first
+   mismatch sample at tt stopped at 20.3 us with "Timestep too small" at the fast
+   setting (trapezoidal, reltol 5e-3), where the earlier circuit had run every sample
+   through. Fix: a lock run that stops this way is repeated once with gear at reltol
+   1e-3 and xtrtol 7, which read the 32-cycle frequency within 9 ppm of the reference
+   on lock_low at tt, and the bench prints ``fallback_setting = 1``.
+
 lock_low misses 0.1% at tt
    Three attempts, each a lock_low run at tt on the schematic with the lock decks'
    trapezoidal steps at reltol 5e-3:
