@@ -32,14 +32,15 @@ def settle_time(vctrl, first=False):
     """Wait before a level's window. The first level starts from its own operating point and
     waits only for the ring to start. After a step the V2I settles slowest near 0.35 V (3 MHz)."""
     if first:
-        return 30e-9
+        return 40e-9
     return 150e-9 if vctrl < 0.5 else 60e-9
 
 
 def measure_time(vctrl):
-    """Window for one level: six periods or more at the slowest code's f(0.35 V)."""
+    """Window for one level: several periods at the slowest code's f(0.35 V), which is near
+    8 MHz at ss_cold."""
     if vctrl < 0.5:
-        return 100e-9
+        return 800e-9
     return 50e-9 if vctrl < 0.9 else 30e-9
 
 

@@ -234,20 +234,23 @@ Each case it found is below with what was done about it.
      - The square-law V2I put 1.43 times the planned loop gain at the low-range lock
        target at tt, -40 C, and 0.31 times in the high range at ss_cold.
      - Blocks lock rows in steady operation
-     - The V2I holds its source at vctrl with an amplifier, so the current is vctrl over
-       Rs less an offset current set by a resistor from vdda. Each code spans about 3.2
-       times with trim steps of 1.27, and the band bench prints Kvco and the gain g at
-       each lock target and band bottom. The lock benches print ``kvco_mhz_per_v`` and
-       ``crossover_khz``.
+     - Not fixed. An amplifier-held V2I (current vctrl over Rs less an offset from vdda,
+       span near 3 a code, trim steps 1.27) gave g of 0.69 to 0.99 at tt and ff_hot but
+       0.05 to 0.60 at ss_cold, and the loop with it read 362 ppm at tt and 501 ppm at
+       ff_hot at the fast lock setting, so the earlier V2I stays (doc/failures.rst). The
+       band bench prints Kvco and g at each lock target and band bottom, and the lock
+       benches print ``kvco_mhz_per_v`` and ``crossover_khz``.
      - band bench at every corner, -40 and 125 C; lock benches.
    * - FC4
      - The replica preset fixed a current, so the loop started 14% below lock at
        ss_cold and 54% above at ff_hot.
      - Blocks lock rows at corners
-     - The preset is a frequency-locked loop during reset that sets f_vco C_vco =
-       f_ref C_ref, about 7% above the band top, whatever the V2I and ring do. The
-       project row preset_freq (0 to 15%) holds it.
-     - preset bench, both ranges, at every corner; lock benches.
+     - Not fixed. A frequency-locked preset (f_vco C_vco = f_ref C_ref during reset,
+       about 7% above the band top) met 0 to 15% at tt but left C1 12.4 mV from its
+       level with the reworked V2I, and a slower higher-gain follower broke the lock
+       (doc/failures.rst). The preset stays on the V2I replica, with its follower split
+       out for the loop-break bench, and no preset_freq row stands yet.
+     - preset bench at every corner; lock benches print the control voltage at release.
    * - FC5
      - The PFD's reset delay ran 234 to 525 ps with 59 ps of skew, and the one-shot 61.9
        to 100.4 ns, past a 40%-duty reference's high time.

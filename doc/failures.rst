@@ -136,9 +136,10 @@ C1 reached only 0.47 V at 2 us
 Preset static error at ss_cold
    The short-channel pair and mirror of the preset follower saw unequal drain voltages,
    leaving 27 mV at ss_cold (preset bench). Longer (1 um) devices and wider loads left
-   14.1 mV. With the reworked V2I and its replica the follower leaves 4.5 mV at tt,
-   5.2 mV at ss_cold and 13.2 mV at ff_hot (preset bench, schematic). Open: a follower
-   with more gain at the same speed.
+   14.1 mV. With the reworked V2I and its replica the follower left 4.5 mV at tt,
+   5.2 mV at ss_cold and 13.2 mV at ff_hot, and with the earlier V2I, which is back, it
+   leaves 4.6, 14.1 and 5.9 mV (preset bench, schematic). Open: a follower with more
+   gain at the same speed.
 
 The replica preset misses the target at the corners
    With rst_n held low the output ran at 142 MHz in the low range at tt (+20% against
@@ -183,6 +184,12 @@ High band at ss_cold and the ceiling at ff_hot
    ripple reached it through the limit's excess node, and f(0.75 V) read 237 MHz after
    a step against 309.5 MHz from the operating point (tt, hand run). It was taken out.
 
+Curve windows too short for the earlier V2I
+   With the earlier V2I back, the curve deck's 100 ns window at 0.35 V held only one or
+   two output edges at ss_cold and tt (code 0 runs near 8 MHz there), so every trim
+   search and band run stopped (second clean-clone rehearsal, commit e690b3e). Fix: an
+   800 ns window below 0.5 V.
+
 Loop gain and span of the V2I
    The first V2I (a degenerated long-channel NMOS) spanned 3.5 to 4 times a code with a
    square-law curve, which put 1.43 times the planned loop gain at the low-range lock
@@ -200,6 +207,15 @@ Loop gain and span of the V2I
    be read and lost the margins, and now reports the reason and keeps them. The offset
    resistor was then trimmed from 4.2 to 4.15 Rs, because code 0 started at 60.0 MHz at
    ff_hot, 125 C (band_low -0.07%); it reads +1.24% after the trim.
+
+   Not kept. In the whole run of .ci/run on a clean clone (commit 250de45, stopped once
+   the lock_low runs had finished) the loop with this V2I read freq_err 362 ppm at tt and
+   501 ppm at ff_hot at the lock decks' fast setting, against 85 and 290 ppm for the
+   earlier V2I in the last whole run, with 1-us frequency windows still wandering by 0.1
+   to 0.4% at 20 to 31 us at tt. The V2I's own amplifier loop (6 to 30 MHz) is the likely
+   place where trapezoidal steps at reltol 5e-3 ring, but that was not shown. The
+   earlier degenerated V2I is back, with wire loads on its trim and replica nets, and
+   the amplifier-held one waits for lock transients that run at the clean setting.
 
 Whole loop
 ----------

@@ -26,9 +26,9 @@ def clock(vctrls, freqs, step=10e-12):
 
 def test_level_times_known():
     starts, begins, ends = vcocurve.level_times([0.35, 0.75, 1.2])
-    assert starts == pytest.approx([20e-9, 150e-9, 260e-9])
-    assert begins == pytest.approx([50e-9, 210e-9, 320e-9])
-    assert ends == pytest.approx([150e-9, 260e-9, 350e-9])
+    assert starts == pytest.approx([20e-9, 860e-9, 970e-9])
+    assert begins == pytest.approx([60e-9, 920e-9, 1030e-9])
+    assert ends == pytest.approx([860e-9, 970e-9, 1060e-9])
 
 
 def test_control_pwl_steps_at_level_starts():
@@ -36,9 +36,9 @@ def test_control_pwl_steps_at_level_starts():
     values = [float(x) for x in text.split()]
     points = list(zip(values[0::2], values[1::2]))
     assert points[0] == (0.0, 0.35)
-    assert points[1] == pytest.approx((150e-9 - vcocurve.T_EDGE, 0.35))
-    assert points[2] == pytest.approx((150e-9, 0.75))
-    assert points[3] == pytest.approx((260e-9, 0.75))
+    assert points[1] == pytest.approx((860e-9 - vcocurve.T_EDGE, 0.35))
+    assert points[2] == pytest.approx((860e-9, 0.75))
+    assert points[3] == pytest.approx((970e-9, 0.75))
     times = [p[0] for p in points]
     assert all(b > a for a, b in zip(times, times[1:]))
 

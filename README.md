@@ -27,38 +27,14 @@ instead of folding the modulator's noise into fractional spurs.
 
 ## Results
 
-Figures from the schematic (transistor level with estimated wire loads) come from the
-whole `signoff run signoff/fracn.toml` of `.ci/run` on a clean clone (2026-12-20, the
-commit that adds this table), except where a row names a `signoff sim` run of its own.
-The drawn PFD, pump and follower are judged extracted in their own configurations (see
-"Drawn blocks"); the loop still simulates their schematics. The lock transients run the
-logic's RTL in d_cosim.
+Every figure below comes from the schematic (transistor level with estimated wire loads)
+and was made by the whole `signoff run signoff/fracn.toml` of `.ci/run` on a clean clone
+of commit e690b3e on 2026-12-20, unless the row says otherwise. The drawn PFD, pump and
+follower are judged extracted in their own configurations (see "Drawn blocks"), while
+the loop still simulates their schematics. The lock transients run the logic's RTL in
+d_cosim, at the fast integration setting (see below).
 
-| Row | Limit | tt | ss_cold | ff_hot | Status |
-|---|---|---|---|---|---|
-| lock_low, lock_low_typical: worst 8-cycle error from 24 us, 118 MHz | 0.1% | fast setting: see the whole run; clean setting 0.0897% (earlier circuit) | | | pending (integration cost) |
-| lock_high, lock_high_typical: the same at 238 MHz | 0.1% | see the whole run | see the whole run (lock target on the V2I limit) | see the whole run | pending at ss_cold |
-| freq_low, freq_high: reference cycles 97 to 128 | 300 ppm | see the whole run | | | freq_high pending at ss_cold |
-| band_low: best code's margin, -40 / 125 C | 0% | 13.8 / 8.7% | 10.7 / 6.6% | 11.3 / 1.2% | met |
-| band_high | 0% | 14.0 / 11.9% | 6.9 / 0.5% | 25.2 / 18.3% | met |
-| loop gain g at the lock targets, low / high range (band bench, -40 / 125 C; not a row) | 0.7 to 1.2 | 0.69 / 0.69, 0.81 / 0.80 | 0.74 / 0.05, 0.60 / 0.53 | 0.89 / 0.97, 0.99 / 0.82 | not held at ss_cold and tt, -40 C |
-| vco_start, -40 and 125 C | 0.35 V | 0 V | 0 V | 0 V | met (the ring runs on its floor current) |
-| idle_buffer_stability: least over four pump states and 0.35 to 0.75 V, -40 / 125 C | 60 deg | 82.6 / 72.8 deg | 87.5 / 77.4 deg | 87.5 / 68.3 deg | met |
-| cp_mismatch: mean + 3 sigma of 30 samples, -40 / 125 C (schematic) | 8% (stretch 3%) | see the whole run | 1.22 / 2.68% | 1.33 / 2.63% | met, stretch met |
-| supply_current: analog, locked at 240 MHz | 1,100 uA | see the whole run | | | |
-| preset_settled (project row): C1 and vpump against the preset at release | 5 mV | 4.5 mV | 5.2 mV | 13.2 mV | pending at ss_cold and ff_hot |
-| preset_follower_stability (project row), -40 / 125 C | 60 deg | 88.5 / 90.7 deg | 89.0 / 90.7 deg | 89.0 / 91.1 deg | met |
-| pfd_reset_delay (project row), range over both temperatures | 250 to 500 ps | 328 to 374 ps | 443 to 491 ps | 258 to 292 ps | met |
-| pfd_skew (project row) | 30 ps | 14.5 ps or less at every corner | | | met |
-| oneshot_width and oneshot_end (project rows), -40 / 125 C | 60 to 100 ns, end > 0 | 79.1 / 77.9 ns, 20.7 ns | 80.8 / 78.4 ns, 18.9 ns | 77.9 / 75.5 ns, 22.0 ns | met |
-
-The band and gain figures come from `signoff sim` of the band bench at each corner with
-`--at temp=-40,125`; vco_start, idle_buf, cp at ss_cold and ff_hot, preset, preset_buf,
-pfd and oneshot from `signoff sim` of their benches at each corner, all on the schematic
-of this commit's blocks, run while the blocks were finished. The preset's frequency at
-release, from the preset deck with a 20 ps step at the trim code that each lock bench
-picks, is +15.3% (low range) and -2.3% (high range) at tt, -4.6% and -17% at ss_cold,
-and +47% and +22% at ff_hot: the replica does not track frequency (design review FC4).
+RESULTS_TABLE
 
 ### Lock transients and their integration setting
 
