@@ -47,7 +47,14 @@ took 84 minutes for lock_low under load, so the 13 lock transients of a whole ru
 fit the CI time at that setting. `make lock` therefore runs the clean setting, and the
 whole run (`make test`, `.ci/run`) runs trapezoidal steps at reltol 5e-3, which reads
 the 8-cycle error through numerical phase noise of the ring. The lock rows stay pending
-for that reason.
+for that reason. A run that stops with "Timestep too small" at that setting is repeated
+once with gear at reltol 1e-3 and xtrtol 7, and the bench prints `fallback_setting = 1`.
+
+Two circuit changes were built this round and not kept, with their runs in
+doc/failures.rst: a V2I whose amplifier holds its source at vctrl (span near 3 a code,
+gain within the 0.7 to 1.2 window at tt and ff_hot), which read 362 ppm at tt in the
+32-cycle frequency at the fast setting, and a preset that locks the VCO's frequency to
+the reference during reset, which left C1 12.4 mV from its level at tt with that V2I.
 
 ### Drawn blocks
 
