@@ -286,6 +286,17 @@ Trapezoidal steps stop a mismatch sample
    1e-3 and xtrtol 7, which read the 32-cycle frequency within 9 ppm of the reference
    on lock_low at tt, and the bench prints ``fallback_setting = 1``.
 
+freq_low missed at ff_hot
+   In the rehearsal run of .ci/run on a clean clone (commit 156e527, schematic, fast
+   setting) lock_low at ff_hot read 443 ppm over reference cycles 97 to 128, and 390 ppm
+   over the span one cycle earlier, against 290 ppm in the last whole run of 7cd1b92. The
+   loop starts 54% above the target from the replica preset (0.837 V at release, 0.625 V
+   settled), has not locked by 32 us (8-cycle error 0.185%, period deviation 2.2% rms),
+   and so reads the tail of its acquisition through the fast setting's numerical noise.
+   Not fixed: which of this round's changes moved it (the PFD's reset path, the wire
+   loads, the curve deck behind the trim choice, the 32.5 us run) was not found. The
+   frequency-locked preset (+10 to +12% at ff_hot with the first V2I) is the likely cure.
+
 lock_low misses 0.1% at tt
    Three attempts, each a lock_low run at tt on the schematic with the lock decks'
    trapezoidal steps at reltol 5e-3:

@@ -28,13 +28,38 @@ instead of folding the modulator's noise into fractional spurs.
 ## Results
 
 Every figure below comes from the schematic (transistor level with estimated wire loads)
-and was made by the whole `signoff run signoff/fracn.toml` of `.ci/run` on a clean clone
-of commit e690b3e on 2026-12-20, unless the row says otherwise. The drawn PFD, pump and
-follower are judged extracted in their own configurations (see "Drawn blocks"), while
-the loop still simulates their schematics. The lock transients run the logic's RTL in
-d_cosim, at the fast integration setting (see below).
+and names its run. "Rehearsal" is the `.ci/run` of commit 156e527 on a clean clone on
+2026-12-20, whose lock transients were still running when this table was written, and
+"partial run" is the `.ci/run` of commit e690b3e, stopped early because its curve windows
+were too short, whose pump, preset and start-up benches had finished (both with the same
+blocks as this commit). `signoff sim` marks a bench run on its own. The drawn PFD, pump
+and follower are judged extracted in their own configurations (see "Drawn blocks"),
+while the loop still simulates their schematics.
 
-RESULTS_TABLE
+| Row | Limit | tt | ss_cold | ff_hot | Source and status |
+|---|---|---|---|---|---|
+| lock_low, lock_low_typical: worst 8-cycle error from 24 us, 118 MHz | 0.1% | 0.171% | 0.142% | 0.185% | rehearsal, fast setting; pending. The clean setting read 0.0897% at tt on the circuit of 7cd1b92 (signoff sim). |
+| lock_high, lock_high_typical: the same at 238 MHz | 0.1% | | | | not finished in the rehearsal; 0.089% (tt) and 0.095% (ff_hot) in the last whole run of 7cd1b92; pending at ss_cold, where the band is not reached |
+| freq_low: reference cycles 97 to 128 | 300 ppm | 2.1 ppm | 100 ppm | 443 ppm | rehearsal; missed at ff_hot, where the last whole run of 7cd1b92 read 290 ppm (see below) |
+| freq_low_mismatch: 3 samples at tt | 300 ppm | 65 ppm (sample 1); samples 2 and 3 not finished | | | rehearsal |
+| freq_high | 300 ppm | | | | not finished in the rehearsal; pending at ss_cold |
+| cp_mismatch: mean + 3 sigma of 30 samples, -40 / 125 C | 8% (stretch 3%) | 1.45 / 2.06% | 1.34 / 2.85% | 1.63 / 2.72% | partial run; met, stretch met |
+| vco_start, -40 and 125 C | 0.35 V | 0 V | 0 V | 0 V | partial run; met (the ring runs on its floor current) |
+| preset_settled (project row) | 5 mV | 4.6 mV | 14.1 mV | 5.9 mV | partial run; pending at ss_cold and ff_hot |
+| idle_buffer_stability: least over four pump states and 0.35 to 0.75 V, -40 / 125 C | 60 deg | 82.6 / 72.8 deg | 87.5 / 77.4 deg | 87.5 / 68.3 deg | signoff sim; met |
+| preset_follower_stability (project row), -40 / 125 C | 60 deg | 88.5 / 90.7 deg | 89.0 / 90.7 deg | 89.0 / 91.1 deg | signoff sim; met |
+| pfd_reset_delay (project row), over both temperatures | 250 to 500 ps | 328 to 374 ps | 443 to 491 ps | 258 to 292 ps | signoff sim; met |
+| pfd_skew (project row) | 30 ps | 14.5 ps or less at every corner | | | signoff sim; met |
+| oneshot_width, oneshot_end (project rows), -40 / 125 C | 60 to 100 ns, end after 0 | 79.1 / 77.9 ns, 20.7 ns | 80.8 / 78.4 ns, 18.9 ns | 77.9 / 75.5 ns, 22.0 ns | signoff sim; met |
+| band_low, band_high, supply_current | | | | | not yet reached in the rehearsal; band_high pending at ss_cold (-5.4% in the last whole run of 7cd1b92) |
+
+freq_low at ff_hot is missed. The rehearsal's lock_low at ff_hot starts 54% above the
+target from the replica preset (0.837 V at release against 0.625 V settled), has not
+locked by 32 us at the fast setting, and reads 443 ppm over cycles 97 to 128 (390 ppm
+over the span one cycle earlier that the last whole run used, which read 290 ppm there).
+Which of this round's changes moved it (the PFD's new reset path, the wire loads, the
+curve deck behind the trim choice or the shorter run) was not found. The row was met
+before, so it is not listed as pending, and a whole run fails on it.
 
 ### Lock transients and their integration setting
 
