@@ -39,10 +39,10 @@ while the loop still simulates their schematics.
 | Row | Limit | tt | ss_cold | ff_hot | Source and status |
 |---|---|---|---|---|---|
 | lock_low, lock_low_typical: worst 8-cycle error from 24 us, 118 MHz | 0.1% | 0.171% | 0.142% | 0.185% | rehearsal, fast setting; pending. The clean setting read 0.0897% at tt on the circuit of 7cd1b92 (signoff sim). |
-| lock_high, lock_high_typical: the same at 238 MHz | 0.1% | | | | not finished in the rehearsal; 0.089% (tt) and 0.095% (ff_hot) in the last whole run of 7cd1b92; pending at ss_cold, where the band is not reached |
+| lock_high, lock_high_typical: the same at 238 MHz | 0.1% | 0.083% | 2.52% | 0.120% | rehearsal, fast setting; met at tt; missed at ff_hot, where the last whole run of 7cd1b92 read 0.095%; pending at ss_cold, where the band is not reached |
 | freq_low: reference cycles 97 to 128 | 300 ppm | 2.1 ppm | 100 ppm | 443 ppm | rehearsal; missed at ff_hot, where the last whole run of 7cd1b92 read 290 ppm (see below) |
 | freq_low_mismatch: 3 samples at tt | 300 ppm | 65 ppm (sample 1); samples 2 and 3 not finished | | | rehearsal |
-| freq_high | 300 ppm | | | | not finished in the rehearsal; pending at ss_cold |
+| freq_high | 300 ppm | 16 ppm | 19,790 ppm | 126 ppm | rehearsal; pending at ss_cold |
 | cp_mismatch: mean + 3 sigma of 30 samples, -40 / 125 C | 8% (stretch 3%) | 1.45 / 2.06% | 1.34 / 2.85% | 1.63 / 2.72% | partial run; met, stretch met |
 | vco_start, -40 and 125 C | 0.35 V | 0 V | 0 V | 0 V | partial run; met (the ring runs on its floor current) |
 | preset_settled (project row) | 5 mV | 4.6 mV | 14.1 mV | 5.9 mV | partial run; pending at ss_cold and ff_hot |
@@ -53,7 +53,7 @@ while the loop still simulates their schematics.
 | oneshot_width, oneshot_end (project rows), -40 / 125 C | 60 to 100 ns, end after 0 | 79.1 / 77.9 ns, 20.7 ns | 80.8 / 78.4 ns, 18.9 ns | 77.9 / 75.5 ns, 22.0 ns | signoff sim; met |
 | band_low, band_high, supply_current | | | | | not yet reached in the rehearsal; band_high pending at ss_cold (-5.4% in the last whole run of 7cd1b92) |
 
-freq_low at ff_hot is missed. The rehearsal's lock_low at ff_hot starts 54% above the
+freq_low and lock_high at ff_hot are missed (lock_high at 0.120% against 0.1%). The rehearsal's lock_low at ff_hot starts 54% above the
 target from the replica preset (0.837 V at release against 0.625 V settled), has not
 locked by 32 us at the fast setting, and reads 443 ppm over cycles 97 to 128 (390 ppm
 over the span one cycle earlier that the last whole run used, which read 290 ppm there).
