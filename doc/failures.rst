@@ -296,6 +296,8 @@ freq_low missed at ff_hot
    Not fixed: which of this round's changes moved it (the PFD's reset path, the wire
    loads, the curve deck behind the trim choice, the 32.5 us run) was not found. The
    frequency-locked preset (+10 to +12% at ff_hot with the first V2I) is the likely cure.
+   lock_high at ff_hot read 0.120% in the same run (0.095% before), with its lock at
+   28 us against 14.5 us at tt.
 
 lock_low misses 0.1% at tt
    Three attempts, each a lock_low run at tt on the schematic with the lock decks'
