@@ -233,30 +233,7 @@ proc finish {ports} {
     set right 0
     foreach tap $taps { set right [expr {max($right, [lindex $tap 2])}] }
     set right [expr {$right + 0.6}]
-    foreach rail {vssa vdda} x [list $left $right] {
-        set ys [lmap tap $taps {if {[lindex $tap 0] ne $rail} continue; lindex $tap 1}]
-        foreach track $rail_tracks {
-            lassign $track net y far
-            if {$net ne $rail} continue
-            lappend ys $y
-            rect metal2 [expr {min($x, $far) - 0.2}] [expr {$y - 0.2}] [expr {max($x, $far) + 0.2}] [expr {$y + 0.2}]
-            via via1 $x $y
-        }
-        if {$ys eq ""} continue
-        set lo [tcl::mathfunc::min {*}$ys]
-        set hi [tcl::mathfunc::max {*}$ys]
-        rect metal1 [expr {$x - 0.5}] [expr {$lo - 0.2}] [expr {$x + 0.5}] [expr {$hi + 0.2}]
-        foreach tap $taps {
-            lassign $tap net y edge
-            if {$net ne $rail} continue
-            if {$x < $x0} {
-                rect metal1 $x [expr {$y - 0.15}] [expr {$x0 + 0.2}] [expr {$y + 0.15}]
-            } else {
-                rect metal1 [expr {$edge - 0.2}] [expr {$y - 0.15}] $x [expr {$y + 0.15}]
-            }
-        }
-        pin $rail metal1 [expr {$x - 0.5}] [expr {$lo - 0.2}] [expr {$x + 0.5}] [expr {$hi + 0.2}]
-    }
+    rails $left $right
 }
 
 proc new_block {name nets} {
@@ -649,7 +626,7 @@ proc route {ports} {
 }
 
 proc rails {left right} {
-    global taps rail_tracks
+    global taps rail_tracks x0
     foreach rail {vssa vdda} x [list $left $right] {
         set ys [lmap tap $taps {if {[lindex $tap 0] ne $rail} continue; lindex $tap 1}]
         foreach track $rail_tracks {
@@ -667,7 +644,7 @@ proc rails {left right} {
             lassign $tap net y edge
             if {$net ne $rail} continue
             if {$x < $edge} {
-                rect metal1 $x [expr {$y - 0.15}] 0.2 [expr {$y + 0.15}]
+                rect metal1 $x [expr {$y - 0.15}] [expr {$x0 + 0.2}] [expr {$y + 0.15}]
             } else {
                 rect metal1 [expr {$edge - 0.2}] [expr {$y - 0.15}] $x [expr {$y + 0.15}]
             }
