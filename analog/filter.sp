@@ -14,8 +14,8 @@ xbuf vpre c1top c1top vpump rst_n ib_pre pen vdda vssa presetbuf
 .ends filter
 
 .subckt loopfilter vpump vctrl c1top vssa
-xr1 vpump c1top vssa rppd w=2u l=36.8u ; R1 4.8 kohm, wide for low contact share
-xc1 c1top vssa cap_cmim w=75u l=75u m=74 ; C1 625 pF, 0.42 mm^2, no matching needed
+xr1 vpump c1top vssa rppd w=2u l=29.4u ; R1 3.84 kohm: 0.8 of the planned 4.8 kohm, which brings the loop gain at both lock targets into 0.7 to 1.2 at tt, ss_cold and ff_hot; wide for low contact share
+xc1 c1top vssa cap_cmim w=75u l=75u m=92 ; C1 777 pF, 0.52 mm^2, 1.25 times the planned 625 pF so the zero R1 C1 stays at 53 kHz; no matching needed
 xc2 vpump vssa cap_cmim w=75u l=69u m=2 ; C2 15.6 pF
 xr3 vpump vctrl vssa rppd w=0.5u l=159.4u ; R3 82 kohm
 xc3 vctrl vssa cap_cmim w=24.7u l=24.7u ; C3 0.92 pF, the V2I gate and wiring make up 1.0 pF

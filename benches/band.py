@@ -22,8 +22,12 @@ BANDS = {
 COARSE = [0.35, 0.75]
 STEP = 0.02
 
-# Kvco/N of the 1x loop gain, Icp 20 uA and R1 4.8 kohm
-UNIT_GAIN = 10.17e6
+# The plan's 1x loop gain is Icp R1 Kvco/N with Icp 20 uA, R1 4.8 kohm and Kvco/N 10.17 MHz/V.
+# The filter's R1 is 3.84 kohm (analog/filter.sp), so the Kvco/N of the 1x gain is larger by
+# 4.8/3.84.
+PLAN_R1 = 4.8e3
+FILTER_R1 = 3.84e3
+UNIT_GAIN = 10.17e6 * PLAN_R1 / FILTER_R1
 
 
 def control_for(vctrls, freqs, target):

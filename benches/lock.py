@@ -42,9 +42,9 @@ FALLBACK = dict(method="gear", reltol=1e-3, xtrtol=7)
 # least share of the divider edges that 4 MHz gives after release
 MIN_DIV_SHARE = 0.8
 
-# filter values for the printed crossover, at their nominal size
+# filter values for the printed crossover, at their nominal size (analog/filter.sp)
 ICP = 20e-6
-R1 = 4.8e3
+R1 = 3.84e3
 
 
 def write_params(path, case, code, env, setting):

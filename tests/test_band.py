@@ -41,12 +41,13 @@ def test_control_for_garbled_fails():
 
 
 def test_loop_gain_known_answer():
-    # 6 MHz over 20 mV is 300 MHz/V, and 300/(29.5 x 10.17) is exactly one
-    kvco, gain = band.loop_gain(115e6, 121e6, 0.02, 300 / 10.17)
+    # 6 MHz over 20 mV is 300 MHz/V; with R1 at 0.8 of the plan's, the 1x gain needs
+    # Kvco/N = 10.17 / 0.8 MHz/V, so N = 300 x 0.8 / 10.17 gives exactly one
+    kvco, gain = band.loop_gain(115e6, 121e6, 0.02, 300 * 0.8 / 10.17)
     assert kvco == pytest.approx(300e6)
     assert gain == pytest.approx(1.0)
     kvco, gain = band.loop_gain(115e6, 121e6, 0.02, 29.5)
-    assert gain == pytest.approx(300 / (29.5 * 10.17))
+    assert gain == pytest.approx(0.8 * 300 / (29.5 * 10.17))
 
 
 def test_loop_gain_swapped_fails():
