@@ -13,12 +13,17 @@ lock: all
 
 # The whole run takes the lock benches' fast integration setting, because the clean one
 # cannot fit its 13 lock transients into the CI time (see the README).
+# The drawn blocks' three short runs go beside the whole run, into logs that are printed
+# after it, and either failing fails the target.
+DRAWN_CONFIGS := cp pfd idlebuf
 test: all
 	python3 -m pytest -q tests
-	signoff run signoff/cp.toml
-	signoff run signoff/pfd.toml
-	signoff run signoff/idlebuf.toml
-	FRACN_LOCK_SETTING=fast signoff run signoff/fracn.toml
+	rm -f build/drawn.failed
+	{ for c in $(DRAWN_CONFIGS); do signoff run signoff/$$c.toml > build/$$c.signoff.log 2>&1 || echo $$c >> build/drawn.failed; done; } & \
+	FRACN_LOCK_SETTING=fast signoff run signoff/fracn.toml; fracn=$$?; wait; \
+	for c in $(DRAWN_CONFIGS); do cat build/$$c.signoff.log; done; \
+	if [ -e build/drawn.failed ]; then echo "failed: $$(cat build/drawn.failed)"; exit 1; fi; \
+	exit $$fracn
 
 # each short block bench at the crossed corners, outside CI
 CROSSED_BENCHES := cp idle_buf idle_step pfd oneshot band vco_start preset preset_buf

@@ -321,6 +321,46 @@ lock_low misses 0.1% at tt
    fast setting, reads 0.198% at tt, and lists the row as pending until clean integration
    fits the CI time.
 
+No cheaper setting for the mismatch samples
+   The three tt seeds of each range feed only the 32-cycle frequency rows, so they may
+   run at a setting cheaper than the corners' if a clean run shows it within 20 ppm. None
+   was found (signoff sim at tt and ff_hot, schematic of commit 6588f8b, six at a time on
+   the 8 cores). Trapezoidal steps at reltol 5e-3 with ``xtrtol`` 3 or 7 stopped with
+   "Timestep too small" at 0.83 to 2.0 us in all five runs tried (lock_low at tt and
+   ff_hot, lock_high and idd at tt). Gear at reltol 1e-3 with xtrtol 7 took 1.4 times the
+   fast setting's time points (186,589 against 129,814 for lock_low at ff_hot) and 44 to
+   89 minutes a run. The fast setting (trapezoidal, reltol 5e-3, trtol 1) stays the
+   cheapest stable one at about 31 points a VCO cycle, so the seeds run at it like the
+   corners.
+
+The fast setting's frequency readings are a draw
+   On the same circuit (commit 6588f8b, schematic, signoff sim), lock_low at ff_hot read
+   443 ppm over cycles 97 to 128 and 0.185% in the 8-cycle row at the fast setting,
+   14 ppm and 0.083% at gear 1e-3 with xtrtol 7 (44 minutes), and lock_high at tt read
+   16 ppm and 0.083% at the fast setting against 5.4 ppm and 0.039% at gear 1e-3 with
+   xtrtol 7 (89 minutes). The fast setting's charge errors on the switched nodes wander
+   the locked loop by 0.1 to 0.4% in 1-us windows, so its 32-cycle readings scatter by
+   about 160 ppm rms over the sixteen lock runs read so far (2 to 443 ppm), and a row
+   met in one run can miss in the next with no change to the loop. The clean setting
+   does not fit the CI time (note "Lock deck integration chosen against a reference").
+
+The whole run did not finish in the CI time
+   The submitted commit 6588f8b ran out of CI's 120 minutes inside ``signoff run
+   signoff/fracn.toml``. In its clean-clone rehearsal (commit 156e527) the first eight
+   jobs, taken in the order of the limits' rows, were five lock_low and three lock_high
+   runs; the three lock_high seeds waited for the lock_low runs (31 minutes each) and
+   then took 53 minutes each, one lock_low seed stopped at 16.1 us with "Timestep too
+   small" and repeated at the gear fallback, and the supply-current run, whose row comes
+   after the pump and band rows, started only after those. A 3-us piece of lock_high at
+   tt took 239 s on the circuit of 7cd1b92 and 253 s on this one with the same 119,000
+   Newton iterations (90% of it device loading, 4.7 iterations a time point, 31% of the
+   points rejected), and 247 s with only two other simulations running, so the runs are
+   long because of their own work, not the machine's load; looser abstol and vntol cut
+   the iterations by 5%. Fix: the supply-current bench reads cycles 57 to 64 (16.3 us
+   run; the output was within 0.03% of 240 MHz there and from cycle 53 on in a run of
+   commit 1f3f8c7), and ``make test`` runs the drawn blocks' three short configurations
+   beside the whole run. The lock transients themselves are not cheaper.
+
 A start voltage that read below zero
    vco_start printed -5.4e-7 V at -40 C, because the ring already runs on its floor
    current before the ramp starts and the vctrl node settles a few hundred nanovolts

@@ -14,7 +14,7 @@ FIRST_REF_EDGE = 0.25e-6
 SPAN = (FIRST_REF_EDGE + 96 / FREF, FIRST_REF_EDGE + 128 / FREF)
 SETTLE_FROM = 24e-6
 # supply current bench: 8 reference cycles, once locked at 240 MHz
-IDD_SPAN = (FIRST_REF_EDGE + 64 / FREF, FIRST_REF_EDGE + 72 / FREF)
+IDD_SPAN = (FIRST_REF_EDGE + 56 / FREF, FIRST_REF_EDGE + 64 / FREF)
 
 COLUMNS = ("clk_out", "vctrl", "div", "vpre", "vpump", "c1", "idda")
 

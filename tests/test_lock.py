@@ -101,17 +101,17 @@ def test_span_is_reference_cycles_97_to_128():
     assert lock.evaluate(run, LOW, VDD)["freq_err_ppm"] < 20
 
 
-IDD = dict(name="idd", n_int=60, frac=0, stop=18.3e-6)
+IDD = dict(name="idd", n_int=60, frac=0, stop=16.3e-6)
 
 
 def test_supply_current_read_once_locked():
     target = 4e6 * 60
-    result = lock.evaluate(make_run(lambda t: target, idda=-512e-6, stop=18.3e-6), IDD, VDD)
+    result = lock.evaluate(make_run(lambda t: target, idda=-512e-6, stop=16.3e-6), IDD, VDD)
     assert result["analog_ua"] == pytest.approx(512, rel=1e-6)
     assert result["idd_freq_err_pct"] < 1e-3
 
 
 def test_supply_current_window_sees_an_unlocked_output():
     target = 4e6 * 60
-    run = make_run(lambda t: target * (1.002 if t > 17e-6 else 1.0), stop=18.3e-6)
+    run = make_run(lambda t: target * (1.002 if t > 15e-6 else 1.0), stop=16.3e-6)
     assert lock.evaluate(run, IDD, VDD)["idd_freq_err_pct"] > 0.1
