@@ -37,11 +37,12 @@ def settle_time(vctrl, first=False):
 
 
 def measure_time(vctrl):
-    """Window for one level: several periods at the slowest code's f(0.35 V), which is near
-    8 MHz at ss_cold."""
+    """Window for one level: several periods at the slowest code's frequency there. That is
+    near 8 MHz at 0.35 V at ss_cold, and the low band's bottom, 60 MHz, can sit above 0.5 V
+    there (two edges in a 50 ns window stopped a band run)."""
     if vctrl < 0.5:
         return 800e-9
-    return 50e-9 if vctrl < 0.9 else 30e-9
+    return 100e-9 if vctrl < 0.9 else 50e-9
 
 
 def level_times(vctrls):

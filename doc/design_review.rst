@@ -234,11 +234,17 @@ Each case it found is below with what was done about it.
      - The square-law V2I put 1.43 times the planned loop gain at the low-range lock
        target at tt, -40 C, and 0.31 times in the high range at ss_cold.
      - Blocks lock rows in steady operation
-     - Not fixed. An amplifier-held V2I (current vctrl over Rs less an offset from vdda,
-       span near 3 a code, trim steps 1.27) gave g of 0.69 to 0.99 at tt and ff_hot but
-       0.05 to 0.60 at ss_cold, and the loop with it read 362 ppm at tt and 501 ppm at
-       ff_hot at the fast lock setting, so the earlier V2I stays (doc/failures.rst). The
-       band bench prints Kvco and g at each lock target and band bottom, and the lock
+     - Partly fixed by the loop filter, not by the V2I. R1 is 3.84 kohm and C1 777 pF, 0.8
+       and 1.25 times the plan's, so the zero stays at 53 kHz and Icp R1 Kvco/N at the
+       lock targets is 0.8 of what it was: the lock benches' crossover reads 184, 141 and
+       116 kHz in the low range at tt, ss_cold and ff_hot and 165 kHz in the high range at
+       tt (g of 1.19, 0.91, 0.75 and 1.06 against the plan's 155 kHz; signoff sim of commit
+       1f3f8c7, schematic). The high range at ss_cold is still below the window, because
+       the band is not reached there (band_high), and the V2I keeps its square-law span of
+       3.5 to 4 a code. An amplifier-held V2I (span near 3, trim steps 1.27) gave g of
+       0.69 to 0.99 at tt and ff_hot but 0.05 to 0.60 at ss_cold and read 362 ppm at tt in
+       the fast lock setting, so it was not kept (doc/failures.rst). The band bench prints
+       Kvco and g at each lock target and band bottom with the filter's R1, and the lock
        benches print ``kvco_mhz_per_v`` and ``crossover_khz``.
      - band bench at every corner, -40 and 125 C; lock benches.
    * - FC4

@@ -344,6 +344,13 @@ The fast setting's frequency readings are a draw
    met in one run can miss in the next with no change to the loop. The clean setting
    does not fit the CI time (note "Lock deck integration chosen against a reference").
 
+   Damping the trapezoidal steps (``xmu`` 0.45 and 0.40 instead of 0.5, same reltol and
+   cost) moved the draws without a direction: lock_low read 190 and 50 ppm at ss_cold,
+   313 and 140 ppm at ff_hot, and 11 ppm at tt with 0.45 (signoff sim of commit 1f3f8c7,
+   schematic), against 271, 68 and 17 ppm at the fast setting, so the setting is not
+   changed. A clean lock_low run at ff_hot on the earlier filter had not finished after
+   150 minutes and was stopped.
+
 The whole run did not finish in the CI time
    The submitted commit 6588f8b ran out of CI's 120 minutes inside ``signoff run
    signoff/fracn.toml``. In its clean-clone rehearsal (commit 156e527) the first eight
@@ -360,6 +367,39 @@ The whole run did not finish in the CI time
    run; the output was within 0.03% of 240 MHz there and from cycle 53 on in a run of
    commit 1f3f8c7), and ``make test`` runs the drawn blocks' three short configurations
    beside the whole run. The lock transients themselves are not cheaper.
+
+Loop gain set by the filter
+   With the planned filter the lock benches read a crossover of 230 kHz in the low range at
+   tt (g = 1.48), against the 0.7 to 1.2 window (design review FC3). R1 went from 4.8 to
+   3.84 kohm and C1 from 625 to 777 pF, which keeps the zero at 53 kHz and scales the
+   gain by 0.8. The lock benches then read (fast setting, signoff sim of commit 1f3f8c7,
+   schematic):
+
+   ===================  ===========  ==========  =========  ========================
+   Run                  crossover    8-cycle     32-cycle   note
+   ===================  ===========  ==========  =========  ========================
+   lock_low, tt         184.2 kHz    0.175%      16.9 ppm   fast run stopped at
+                                                            29.8 us, gear fallback
+   lock_low, ss_cold    141.1 kHz    0.181%      271 ppm
+   lock_low, ff_hot     115.9 kHz    0.121%      68 ppm
+   lock_high, tt        164.7 kHz    0.062%      116 ppm
+   ===================  ===========  ==========  =========  ========================
+
+   The supply-current run read 435.4 uA with the output 0.023% from 240 MHz over cycles 65
+   to 72. The preset settles slower into the larger C1: 6.1, 15.8 and 5.0 mV at tt,
+   ss_cold and ff_hot against 4.6, 14.1 and 5.9 mV before (preset bench, signoff sim),
+   and the preset follower keeps 89.5 degrees or more. The 8-cycle row at the fast
+   setting is not moved, as with the earlier R1 of 3.2 kohm (note "lock_low misses 0.1%
+   at tt"), because the fast setting's own noise decides it.
+
+Band runs cut by their time-out
+   In the rehearsal of commit 39aa764 every band run stopped: five at the bench's
+   10-minute time-out (a whole band run at the reference-matched curve setting takes
+   about 11 minutes), and the one at ss_cold, -40 C after 4 minutes, because the 50 ns
+   window of a level above 0.5 V held only two edges: there the low band's 60 MHz bottom
+   sits above 0.5 V at code 3. Fix: 30 minutes for the band bench, and windows of 100 ns
+   from 0.5 to 0.9 V and 50 ns above, with a test of a 40 MHz level at 0.62 V that the
+   old window fails.
 
 A start voltage that read below zero
    vco_start printed -5.4e-7 V at -40 C, because the ring already runs on its floor

@@ -26,9 +26,9 @@ def clock(vctrls, freqs, step=10e-12):
 
 def test_level_times_known():
     starts, begins, ends = vcocurve.level_times([0.35, 0.75, 1.2])
-    assert starts == pytest.approx([20e-9, 860e-9, 970e-9])
-    assert begins == pytest.approx([60e-9, 920e-9, 1030e-9])
-    assert ends == pytest.approx([860e-9, 970e-9, 1060e-9])
+    assert starts == pytest.approx([20e-9, 860e-9, 1020e-9])
+    assert begins == pytest.approx([60e-9, 920e-9, 1080e-9])
+    assert ends == pytest.approx([860e-9, 1020e-9, 1130e-9])
 
 
 def test_control_pwl_steps_at_level_starts():
@@ -38,9 +38,17 @@ def test_control_pwl_steps_at_level_starts():
     assert points[0] == (0.0, 0.35)
     assert points[1] == pytest.approx((860e-9 - vcocurve.T_EDGE, 0.35))
     assert points[2] == pytest.approx((860e-9, 0.75))
-    assert points[3] == pytest.approx((970e-9, 0.75))
+    assert points[3] == pytest.approx((1020e-9, 0.75))
     times = [p[0] for p in points]
     assert all(b > a for a, b in zip(times, times[1:]))
+
+
+def test_low_band_bottom_above_half_a_volt_is_read():
+    # at ss_cold a slow code runs near the 60 MHz band bottom above 0.5 V; a window of
+    # 50 ns there held two edges, so a 40 MHz level must still be read
+    vctrls = [0.35, 0.62, 0.64]
+    result = vcocurve.frequencies(clock(vctrls, [8e6, 40e6, 44e6]), vctrls, VDD)
+    assert result == pytest.approx([8e6, 40e6, 44e6], rel=2e-3)
 
 
 @pytest.mark.parametrize("freqs", [[50e6, 150e6, 330e6], [330e6, 200e6, 150e6]])

@@ -28,58 +28,77 @@ instead of folding the modulator's noise into fractional spurs.
 ## Results
 
 Every figure below comes from the schematic (transistor level with estimated wire loads)
-and names its run. "Rehearsal" is the `.ci/run` of commit 156e527 on a clean clone on
-2026-12-20, whose lock transients were still running when this table was written, and
-"partial run" is the `.ci/run` of commit e690b3e, stopped early because its curve windows
-were too short, whose pump, preset and start-up benches had finished (both with the same
-blocks as this commit). `signoff sim` marks a bench run on its own. The drawn PFD, pump
-and follower are judged extracted in their own configurations (see "Drawn blocks"),
-while the loop still simulates their schematics.
+and names its run. "Rehearsal" is the `.ci/run` of commit 39aa764 on a clean clone with
+an empty HOME on 2026-12-20 (108.6 minutes in all). Its `signoff run` of
+`signoff/fracn.toml` ended SIGNOFF FAIL for one reason: every band run hit the band
+bench's 10-minute time-out, and one (ss_cold, -40 C) had stopped before that on a 50 ns
+curve window that held two edges. The next commit gives the band bench 30 minutes and
+windows of 100 ns between 0.5 and 0.9 V; "band check" is `signoff sim` of that commit's
+band bench at every corner. Every other failing item of the rehearsal is on the pending
+list. The drawn PFD, pump and follower are judged extracted in their own configurations
+(see "Drawn blocks"), while the loop still simulates their schematics.
 
 | Row | Limit | tt | ss_cold | ff_hot | Source and status |
 |---|---|---|---|---|---|
-| lock_low, lock_low_typical: worst 8-cycle error from 24 us, 118 MHz | 0.1% | 0.171% | 0.142% | 0.185% | rehearsal, fast setting; pending. The clean setting read 0.0897% at tt on the circuit of 7cd1b92 (signoff sim). |
-| lock_high, lock_high_typical: the same at 238 MHz | 0.1% | 0.083% | 2.52% | 0.120% | rehearsal, fast setting; met at tt; missed at ff_hot, where the last whole run of 7cd1b92 read 0.095%; pending at ss_cold, where the band is not reached |
-| freq_low: reference cycles 97 to 128 | 300 ppm | 2.1 ppm | 100 ppm | 443 ppm | rehearsal; missed at ff_hot, where the last whole run of 7cd1b92 read 290 ppm (see below) |
-| freq_low_mismatch: 3 samples at tt | 300 ppm | 65 ppm (sample 1); samples 2 and 3 not finished | | | rehearsal |
-| freq_high | 300 ppm | 16 ppm | 19,790 ppm | 126 ppm | rehearsal; pending at ss_cold |
-| cp_mismatch: mean + 3 sigma of 30 samples, -40 / 125 C | 8% (stretch 3%) | 1.45 / 2.06% | 1.34 / 2.85% | 1.63 / 2.72% | partial run; met, stretch met |
-| vco_start, -40 and 125 C | 0.35 V | 0 V | 0 V | 0 V | partial run; met (the ring runs on its floor current) |
-| preset_settled (project row) | 5 mV | 4.6 mV | 14.1 mV | 5.9 mV | partial run; pending at ss_cold and ff_hot |
-| idle_buffer_stability: least over four pump states and 0.35 to 0.75 V, -40 / 125 C | 60 deg | 82.6 / 72.8 deg | 87.5 / 77.4 deg | 87.5 / 68.3 deg | signoff sim; met |
-| preset_follower_stability (project row), -40 / 125 C | 60 deg | 88.5 / 90.7 deg | 89.0 / 90.7 deg | 89.0 / 91.1 deg | signoff sim; met |
-| pfd_reset_delay (project row), over both temperatures | 250 to 500 ps | 328 to 374 ps | 443 to 491 ps | 258 to 292 ps | signoff sim; met |
-| pfd_skew (project row) | 30 ps | 14.5 ps or less at every corner | | | signoff sim; met |
-| oneshot_width, oneshot_end (project rows), -40 / 125 C | 60 to 100 ns, end after 0 | 79.1 / 77.9 ns, 20.7 ns | 80.8 / 78.4 ns, 18.9 ns | 77.9 / 75.5 ns, 22.0 ns | signoff sim; met |
-| band_low, band_high, supply_current | | | | | not yet reached in the rehearsal; band_high pending at ss_cold (-5.4% in the last whole run of 7cd1b92) |
+| lock_low, lock_low_typical: worst 8-cycle error from 24 us, 118 MHz | 0.1% | 0.175% | 0.181% | 0.121% | rehearsal, fast setting (tt after its gear fallback); pending |
+| lock_high, lock_high_typical: the same at 238 MHz | 0.1% | 0.062% | 4.60% | 0.180% | rehearsal, fast setting; met at tt; pending (ss_cold: band not reached; ff_hot) |
+| freq_low: reference cycles 97 to 128 | 300 ppm | 16.9 ppm | 271 ppm | 68 ppm | rehearsal; met |
+| freq_high | 300 ppm | 116 ppm | 37,824 ppm | 248 ppm | rehearsal; pending at ss_cold |
+| freq_low_mismatch: 3 samples at tt | 300 ppm | 71, 11, 103 ppm | | | rehearsal; met |
+| freq_high_mismatch: 3 samples at tt | 300 ppm | 26, 55, 101 ppm | | | rehearsal; met |
+| cp_mismatch: mean + 3 sigma of 30 samples, -40 / 125 C | 8% (stretch 3%) | 1.47 / 2.07% | 1.35 / 2.87% | 1.65 / 2.73% | rehearsal; met, stretch met |
+| band_low, band_high: best code's margin, -40 / 125 C | 0% | low 60.1 / 27.6%, high 19.0 / 31.3% | low 9.0 / 28.5%, high -6.1 / 4.1% | low 53.8 / 19.5%, high 37.6 / 21.6% | band check; band_high pending at ss_cold |
+| supply_current: locked at 240 MHz, cycles 57 to 64 | 1,100 uA | 435.5 uA | | | rehearsal; met |
+| vco_start, -40 and 125 C | 0.35 V | 0 V | 0 V | 0 V | rehearsal; met (the ring runs on its floor current) |
+| idle_buffer_stability: least over four pump states and 0.35 to 0.75 V, -40 / 125 C | 60 deg | 82.6 / 72.8 deg | 87.5 / 77.4 deg | 77.6 / 68.3 deg | rehearsal; met |
+| preset_settled (project row) | 5 mV | 6.1 mV | 15.8 mV | 5.0 mV | rehearsal; pending |
+| preset_follower_stability (project row), -40 / 125 C | 60 deg | 89.5 / 91.3 deg | 89.8 / 91.4 deg | 89.8 / 91.6 deg | rehearsal; met |
+| pfd_reset_delay (project row), -40 / 125 C | 250 to 500 ps | 328 / 363 ps | 455 / 491 ps | 258 / 284 ps | rehearsal; met |
+| pfd_skew (project row), -40 / 125 C | 30 ps | 9.3 / 12.5 ps | 10.7 / 14.2 ps | 8.8 / 10.7 ps | rehearsal; met |
+| oneshot_width, oneshot_end (project rows), -40 / 125 C | 60 to 100 ns, end after 0 | 79.1 / 77.9 ns, 20.7 / 21.8 ns | 80.8 / 78.4 ns, 18.9 / 21.3 ns | 77.9 / 75.5 ns, 22.0 / 24.3 ns | rehearsal; met |
 
-freq_low and lock_high at ff_hot are missed (lock_high at 0.120% against 0.1%). The rehearsal's lock_low at ff_hot starts 54% above the
-target from the replica preset (0.837 V at release against 0.625 V settled), has not
-locked by 32 us at the fast setting, and reads 443 ppm over cycles 97 to 128 (390 ppm
-over the span one cycle earlier that the last whole run used, which read 290 ppm there).
-Which of this round's changes moved it (the PFD's new reset path, the wire loads, the
-curve deck behind the trim choice or the shorter run) was not found. The row was met
-before, so it is not listed as pending, and a whole run fails on it.
+The planted fault (the idle buffer's Miller capacitor a decade too small) was caught in
+the rehearsal. The rows of the phase margin, the spurs, the model's agreement, the
+logic's bench and the flow have no bench yet (pending).
+
+Crossed corners (`make crossed`, outside CI): the PFD, one-shot, idle follower, pump and
+idle-step benches held at all ten crossed corners on the circuit of 156e527, and the
+start-up, preset and preset-follower benches on this filter (signoff sim of commit
+1f3f8c7): vco_start 0 V and the follower 89.8 degrees or more at every crossing, while
+the preset missed 5 mV at eight of the ten (4.7 to 22.8 mV, worst at ss, 1.32 V, 125 C)
+as it does at the locked corners. The band bench has not been run at the crossed corners.
 
 ### Lock transients and their integration setting
 
 ngspice lowers trtol to 1 for the whole circuit as soon as it holds an XSPICE device, so
-the lock decks need about 90 time points a VCO cycle. On lock_low at tt no setting
-cheaper than the reference solution (gear at reltol 2e-4 with `xtrtol=7`) agreed with it
-within 50 ppm on the worst 8-cycle error and 1 mV on the settled control voltage (four
-runs, in doc/failures.rst). The reference read 0.0897% there, inside the 0.1% row, but
-took 84 minutes for lock_low under load, so the 13 lock transients of a whole run cannot
-fit the CI time at that setting. `make lock` therefore runs the clean setting, and the
-whole run (`make test`, `.ci/run`) runs trapezoidal steps at reltol 5e-3, which reads
-the 8-cycle error through numerical phase noise of the ring. The lock rows stay pending
-for that reason. A run that stops with "Timestep too small" at that setting is repeated
-once with gear at reltol 1e-3 and xtrtol 7, and the bench prints `fallback_setting = 1`.
+the lock decks need about 90 time points a VCO cycle at gear. On lock_low at tt no
+setting cheaper than the reference solution (gear at reltol 2e-4 with `xtrtol=7`) agreed
+with it within 50 ppm on the worst 8-cycle error and 1 mV on the settled control voltage
+(four runs, in doc/failures.rst). The reference read 0.0897% there, inside the 0.1% row,
+but took 84 minutes for lock_low, so the 13 lock transients of a whole run cannot fit
+the CI time at that setting. `make lock` therefore runs the clean setting, and the whole
+run (`make test`, `.ci/run`) runs trapezoidal steps at reltol 5e-3 (about 31 points a
+VCO cycle), corners and mismatch seeds alike. No cheaper stable setting was found for
+the seeds: trapezoidal steps with xtrtol 3 or 7 stopped within 2 us in all five runs
+tried. A run that stops with "Timestep too small" at the fast setting is repeated once
+with gear at reltol 1e-3 and xtrtol 7, and the bench prints `fallback_setting = 1`.
 
-Two circuit changes were built this round and not kept, with their runs in
-doc/failures.rst: a V2I whose amplifier holds its source at vctrl (span near 3 a code,
-gain within the 0.7 to 1.2 window at tt and ff_hot), which read 362 ppm at tt in the
-32-cycle frequency at the fast setting, and a preset that locks the VCO's frequency to
-the reference during reset, which left C1 12.4 mV from its level at tt with that V2I.
+The fast setting reads the lock rows through its own numerical noise. Its 8-cycle error
+sits near 0.12 to 0.18% in the low range, and its 32-cycle frequency scatters by about
+160 ppm rms from run to run, where gear runs of the same circuit read 14 ppm and 0.083%
+(lock_low at ff_hot) and 5.4 ppm and 0.039% (lock_high at tt). A frequency row met in one
+whole run can therefore miss in the next without a change to the loop; doc/failures.rst
+keeps the runs.
+
+The loop filter's R1 (3.84 kohm) and C1 (777 pF) are 0.8 and 1.25 times the plan's,
+which puts the loop gain at the lock targets into the 0.7 to 1.2 window at tt, ss_cold
+and ff_hot (crossover 116 to 184 kHz, lock benches) with the zero where the plan put
+it. The high range at ss_cold stays below it, because the band is not reached there.
+
+Two circuit changes were built and not kept, with their runs in doc/failures.rst: a V2I
+whose amplifier holds its source at vctrl, which read 362 ppm at tt in the 32-cycle
+frequency at the fast setting, and a preset that locks the VCO's frequency to the
+reference during reset, which left C1 12.4 mV from its level at tt with that V2I.
 
 ### Drawn blocks
 
@@ -109,7 +128,7 @@ Two commands do everything, from a fresh clone:
 | Command | What it does |
 |---|---|
 | `make lock` | The main job: builds the logic and the drawn blocks, and locks both ranges from power-up at the typical corner with the clean integration setting (`signoff sim` of lock_low and lock_high at tt, no mismatch samples). About half an hour and an hour on an idle machine. |
-| `make test` | Builds everything, runs the Python tests of the measurements and the logic, then `signoff run` on the three drawn blocks' configurations and on `signoff/fracn.toml` over every corner, mismatch sample and planted fault. |
+| `make test` | Builds everything, runs the Python tests of the measurements and the logic, then `signoff run` on `signoff/fracn.toml` over every corner, mismatch sample and planted fault, with the three drawn blocks' configurations run beside it and their logs printed after it. |
 
 `.ci/run` installs what these need (Debian and PyPI packages) and runs `make test`.
 `make crossed` runs each short block bench at the crossed corners of
@@ -138,9 +157,30 @@ prints.
 
 ## CPU time
 
-Each lock transient is one ngspice thread. Measured here, on the circuit before the V2I
-rework and with two to eight other simulations on the 8 cores: lock_low at the fast
-setting took 21 minutes and lock_high 35 to 38 in the last whole run, and at the clean
-setting lock_low took 84 minutes. The band bench takes 7.5 to 8.7 CPU minutes per
-temperature since its curve deck was set against the reference. `.ci/run` prints
-`python3 doc/cputable.py`'s table of the whole run it makes.
+Each run is one ngspice thread (a command bench's chain of them). `doc/cputable.py` over
+the rehearsal's run folders (commit 39aa764, 8 cores, the band runs cut at their 10-minute
+time-out):
+
+| Bench | Runs | Each run (min) | Total (CPU min) |
+|---|---|---|---|
+| band | 6 | 4.1 to 9.9 | 53.0 |
+| cp | 180 | 0.0 to 0.2 | 14.6 |
+| idd | 1 | 29.1 | 29.1 |
+| idle_buf | 6 | 0.1 to 0.6 | 1.3 |
+| lock_high | 6 | 55.6 to 84.3 | 369.7 |
+| lock_low | 6 | 33.5 to 77.8 | 249.7 |
+| oneshot | 6 | 0.3 | 1.9 |
+| pfd | 6 | 0.2 | 1.3 |
+| preset | 3 | 0.0 to 0.9 | 1.0 |
+| preset_buf | 6 | 0.0 to 0.1 | 0.3 |
+| vco_start | 6 | 0.3 to 0.5 | 2.1 |
+| idle_buf under fault idlebuf_small_miller_cap | 6 | 0.1 to 0.5 | 1.1 |
+| all | 238 | | 725.1 |
+
+The longest lock runs are the two that stopped with "Timestep too small" and were
+repeated at the gear fallback (lock_low at tt, 77.8 minutes; lock_high at ss_cold,
+84.3). signoff takes the runs in the order of the limits' rows, so the three lock_high
+seeds start when the first lock_low runs end (about 33 minutes in) and the supply-current
+run starts after the band runs; the whole `signoff run` took about 107 minutes of the
+rehearsal's 108.6. A complete band run takes about 11 minutes, so the next whole run is
+expected a few minutes longer. `.ci/run` prints this table for the run it makes.
