@@ -33,7 +33,7 @@ xnref nref nref vssa vssa sg13_lv_nmos w=2u l=1u ng=1 as=0.6p ad=0.6p ps=4.6u pd
 cw_nref nref vssa 5f ; estimate
 
 * amplifier
-xtail tail nref vssa vssa sg13_lv_nmos w=60u l=1u ng=6 as=18p ad=18p ps=121u pd=121u ; 0.6 mA, 30 times the reference, charges 640 pF to 0.75 V in about 0.8 us
+xtail tail nref vssa vssa sg13_lv_nmos w=60u l=1u ng=6 as=18p ad=18p ps=121u pd=121u ; 0.6 mA, 30 times the reference, charges C1 and C2 (793 pF) to 0.75 V in about 1 us
 xin1 mir vin tail vssa sg13_lv_nmos w=80u l=1u ng=8 as=24p ad=24p ps=161u pd=161u ; 1 um long so the unequal drain voltages of the pair cost only a few mV
 xin2 pbus vfb tail vssa sg13_lv_nmos w=80u l=1u ng=8 as=24p ad=24p ps=161u pd=161u ; feedback from C1 itself, so the bus can rise and give the switches full drive
 xld1 mir mir vdda vdda sg13_lv_pmos w=200u l=1u ng=20 as=60p ad=60p ps=401u pd=401u ; wide, so the diode leaves xin1 in saturation at 1.08 V and -40 C

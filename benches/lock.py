@@ -14,6 +14,7 @@ sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
 from meas import lock, spiceio, trim  # noqa: E402
+from band import FILTER_R1  # noqa: E402
 from vcocurve import run_deck, stdcell_spice, vco_curve  # noqa: E402
 
 # range, integer, fraction, stop time, band edges
@@ -42,9 +43,9 @@ FALLBACK = dict(method="gear", reltol=1e-3, xtrtol=7)
 # least share of the divider edges that 4 MHz gives after release
 MIN_DIV_SHARE = 0.8
 
-# filter values for the printed crossover, at their nominal size (analog/filter.sp)
+# pump current and filter resistor of the printed crossover, at their nominal size
 ICP = 20e-6
-R1 = 3.84e3
+R1 = FILTER_R1
 
 
 def write_params(path, case, code, env, setting):
