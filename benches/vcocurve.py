@@ -36,16 +36,16 @@ def settle_time(vctrl, first=False):
     return 150e-9 if vctrl < 0.5 else 60e-9
 
 
-def measure_time(vctrl):
-    """Window for one level: several periods at the slowest code's frequency there. That is
-    near 8 MHz at 0.35 V at ss_cold, and the low band's bottom, 60 MHz, can sit above 0.5 V
-    there (two edges in a 50 ns window stopped a band run)."""
-    if vctrl < 0.5:
-        return 800e-9
+def measure_time(vctrl, slow=False):
+    """Window for one level. A first pass reads every level in a short window; a level
+    slower than SLOW_BELOW (near 8 MHz at 0.35 V at ss_cold) is read again in a long one,
+    holding several of its periods."""
+    if slow:
+        return SLOW_WINDOW
     return 100e-9 if vctrl < 0.9 else 50e-9
 
 
-def level_times(vctrls):
+def level_times(vctrls, slow=False):
     """Start of each control level and the window in which its edges are read."""
     starts, begins, ends = [], [], []
     t = T_START
@@ -53,13 +53,13 @@ def level_times(vctrls):
         wait = settle_time(vctrl, first=index == 0)
         starts.append(t)
         begins.append(t + wait)
-        t += wait + measure_time(vctrl)
+        t += wait + measure_time(vctrl, slow)
         ends.append(t)
     return np.array(starts), np.array(begins), np.array(ends)
 
 
-def control_pwl(vctrls):
-    starts, _, stops = level_times(vctrls)
+def control_pwl(vctrls, slow=False):
+    starts, _, stops = level_times(vctrls, slow)
     points = [(0.0, vctrls[0])]
     for start, value in zip(starts[1:], vctrls[1:]):
         points.append((start - T_EDGE, points[-1][1]))
@@ -69,14 +69,20 @@ def control_pwl(vctrls):
 
 
 # Integration, chosen against gear at reltol 1e-6 with a 5 ps step: every frequency
-# within 0.2%, where the default reltol read 1 to 2% slow at mid range.
+# within 0.2%, where the default reltol read 1 to 2% slow at mid range. A level slower
+# than SLOW_BELOW is read again over SLOW_WINDOW at SLOW_MAX_STEP, which still gives
+# 125 steps a period or more; the 50 ps step there cost most of a band run
+# (doc/failures.rst, "Slow curve levels").
 RELTOL = 1e-4
 MAX_STEP = 50e-12
+SLOW_BELOW = 40e6
+SLOW_WINDOW = 800e-9
+SLOW_MAX_STEP = 200e-12
 
 
-def write_deck(path, range_bit, code, vctrls, env, reltol=RELTOL, max_step=MAX_STEP, out="curve.txt"):
+def write_deck(path, range_bit, code, vctrls, env, reltol=RELTOL, max_step=MAX_STEP, out="curve.txt", slow=False):
     vdd = float(env["SIGNOFF_VDD"])
-    stop = level_times(vctrls)[2][-1]
+    stop = level_times(vctrls, slow)[2][-1]
     bits = {"range": range_bit, "trim1": (code >> 1) & 1, "trim0": code & 1}
     lines = [
         f"* vco curve, range {range_bit}, code {code}",
@@ -98,7 +104,7 @@ def write_deck(path, range_bit, code, vctrls, env, reltol=RELTOL, max_step=MAX_S
         lines.append(f"v{name} {name}_src 0 {vdd if bit else 0}")
         lines.append(f"r{name} {name}_src {name} 1k")
     lines += [
-        f"vctrl vctrl_src 0 pwl({control_pwl(vctrls)})",
+        f"vctrl vctrl_src 0 pwl({control_pwl(vctrls, slow)})",
         "rctrl vctrl_src vctrl 1k",
         "cw_vctrl vctrl vssa 15f",
         "",
@@ -129,13 +135,13 @@ def write_deck(path, range_bit, code, vctrls, env, reltol=RELTOL, max_step=MAX_S
     path.write_text("\n".join(lines) + "\n")
 
 
-def frequencies(data, vctrls, vdd):
+def frequencies(data, vctrls, vdd, slow=False):
     """Least-squares frequency of the rising clk_out edges in each level's window."""
     if data.ndim != 2 or data.shape[1] < 2:
         raise ValueError("expected time and clk_out columns")
     t, v = data[:, 0], data[:, 1]
     rising = edges.crossings(t, v, vdd / 2, +1)
-    _, begins, ends = level_times(vctrls)
+    _, begins, ends = level_times(vctrls, slow)
     result = []
     for begin, end in zip(begins, ends):
         inside = rising[(rising >= begin) & (rising <= end)]
@@ -145,9 +151,19 @@ def frequencies(data, vctrls, vdd):
     return np.array(result)
 
 
-def curve_from_file(path, vctrls, vdd):
+def curve_from_file(path, vctrls, vdd, slow=False):
     """Frequencies at each control level from a wrdata file of clk_out."""
-    return frequencies(spiceio.read_wrdata(path), vctrls, vdd)
+    return frequencies(spiceio.read_wrdata(path), vctrls, vdd, slow)
+
+
+def needs_slow_pass(reading):
+    """True when a short-window reading (a frequency, or None for too few edges) must be
+    read again in the long window."""
+    if reading is None:
+        return True
+    if not np.isfinite(reading) or reading <= 0:
+        raise ValueError(f"frequency reading {reading!r} is not a positive number")
+    return reading < SLOW_BELOW
 
 
 def run_deck(deck, log):
@@ -163,7 +179,8 @@ def vco_curve(range_bit, code, vctrls, workdir, max_step=MAX_STEP):
     """Frequencies in Hz of clk_out at each control voltage, at the corner that signoff sets.
 
     Each level is its own transient from its own operating point, because the V2I takes
-    up to 200 ns to slew and settle after a step of a few hundred millivolts."""
+    up to 200 ns to slew and settle after a step of a few hundred millivolts. A level
+    slower than SLOW_BELOW is run a second time in the long window."""
     if range_bit not in (0, 1) or code not in range(4):
         raise ValueError(f"range {range_bit} or code {code} out of range")
     vctrls = [float(v) for v in vctrls]
@@ -175,11 +192,22 @@ def vco_curve(range_bit, code, vctrls, workdir, max_step=MAX_STEP):
     workdir.mkdir(parents=True, exist_ok=True)
     result = []
     for index, vctrl in enumerate(vctrls):
-        deck = workdir / f"curve{index}.sp"
-        out = workdir / f"curve{index}.txt"
-        write_deck(deck, range_bit, code, [vctrl], env, max_step=max_step, out=out.name)
-        if out.exists():
-            out.unlink()
-        run_deck(deck, workdir / f"curve{index}.log")
-        result.extend(curve_from_file(out, [vctrl], vdd))
+        reading = None
+        for slow in (False, True):
+            name = f"curve{index}{'_slow' if slow else ''}"
+            deck, out = workdir / f"{name}.sp", workdir / f"{name}.txt"
+            write_deck(deck, range_bit, code, [vctrl], env, max_step=SLOW_MAX_STEP if slow else max_step,
+                       out=out.name, slow=slow)
+            if out.exists():
+                out.unlink()
+            run_deck(deck, workdir / f"{name}.log")
+            try:
+                reading = float(curve_from_file(out, [vctrl], vdd, slow)[0])
+            except RuntimeError:
+                if slow:
+                    raise
+                reading = None
+            if slow or not needs_slow_pass(reading):
+                break
+        result.append(reading)
     return np.array(result)
