@@ -71,13 +71,13 @@ def control_pwl(vctrls, slow=False):
 # Integration, chosen against gear at reltol 1e-6 with a 5 ps step: every frequency
 # within 0.2%, where the default reltol read 1 to 2% slow at mid range. A level slower
 # than SLOW_BELOW is read again over SLOW_WINDOW at SLOW_MAX_STEP, which still gives
-# 125 steps a period or more; the 50 ps step there cost most of a band run
+# 250 steps a period or more; the 50 ps step there cost most of a band run
 # (doc/failures.rst, "Slow curve levels").
 RELTOL = 1e-4
 MAX_STEP = 50e-12
 SLOW_BELOW = 40e6
 SLOW_WINDOW = 800e-9
-SLOW_MAX_STEP = 200e-12
+SLOW_MAX_STEP = 100e-12
 
 
 def write_deck(path, range_bit, code, vctrls, env, reltol=RELTOL, max_step=MAX_STEP, out="curve.txt", slow=False):
