@@ -221,7 +221,7 @@ Each case it found is below with what was done about it.
        ``make lock``. It does not fit the CI time (84 minutes for lock_low under load),
        so the whole run keeps the fast setting and lock_low_typical stays pending with
        three recorded attempts. The supply-current bench locks at 240 MHz and reads
-       cycles 81 to 88 (to 22.25 us, against 32.25 us before), failing unless the output is within 0.1% there.
+       cycles 57 to 64 (to 16.3 us, against 32.25 us before), failing unless the output is within 0.1% there.
      - The four lock_low runs of doc/failures.rst; lock and idd benches in the whole run.
    * - FC2
      - The band and curve decks hold no XSPICE device and ran at trtol 7 with the

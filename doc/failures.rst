@@ -190,6 +190,18 @@ Curve windows too short for the earlier V2I
    search and band run stopped (second clean-clone rehearsal, commit e690b3e). Fix: an
    800 ns window below 0.5 V.
 
+Slow curve levels
+   Every level below 0.5 V ran 800 ns at the 50 ps step, because the slowest code runs
+   near 8 MHz at 0.35 V at ss_cold, and that took about 51 s of a lock run's 62 s per trim
+   code and most of a band run. Fix: every level is read first in a short window (100 ns
+   below 0.9 V), and a level under 40 MHz is read again over 800 ns at a 100 ps step,
+   which leaves 250 steps a period or more. Against gear at reltol 1e-6 with a 5 ps step
+   (hand runs of the curve deck on the cells and models of the band bench, schematic):
+   7.7464 against 7.7467 MHz (low range, code 0, ss_cold, -40 C), 39.801 against
+   39.822 MHz (code 1, tt, 125 C; a 200 ps step read 39.755, 0.17% low), and the short
+   window 46.557 against 46.565 MHz (code 2, tt, 125 C). A slow level now takes about
+   12 s for the short read and 27 to 33 s for the long one.
+
 Loop gain and span of the V2I
    The first V2I (a degenerated long-channel NMOS) spanned 3.5 to 4 times a code with a
    square-law curve, which put 1.43 times the planned loop gain at the low-range lock
