@@ -22,8 +22,7 @@ xc3 vctrl vssa cap_cmim w=24.7u l=24.7u ; C3 0.92 pF, the V2I gate and wiring ma
 cw_c1top c1top vssa 20f ; estimate, C1 array feed
 .ends loopfilter
 
-* Follower around the C1 switch, one stage so C1 is the dominant pole. vfb is C1's top plate,
-* apart from the loop-break bench.
+* Follower around the C1 switch. vfb is C1's top plate, apart from the loop-break bench.
 .subckt presetbuf vin vfb c1top vpump rst_n ib_pre pen vdda vssa
 
 * tail reference
@@ -32,14 +31,19 @@ xpc nref ib_pre pen vdda sg13_lv_pmos w=8u l=1u ng=2 as=2.4p ad=2.4p ps=17u pd=1
 xnref nref nref vssa vssa sg13_lv_nmos w=2u l=1u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u ; tail reference diode
 cw_nref nref vssa 5f ; estimate
 
-* amplifier
-xtail tail nref vssa vssa sg13_lv_nmos w=60u l=1u ng=6 as=18p ad=18p ps=121u pd=121u ; 0.6 mA, 30 times the reference, charges C1 and C2 (793 pF) to 0.75 V in about 1 us
-xin1 mir vin tail vssa sg13_lv_nmos w=80u l=1u ng=8 as=24p ad=24p ps=161u pd=161u ; 1 um long so the unequal drain voltages of the pair cost only a few mV
-xin2 pbus vfb tail vssa sg13_lv_nmos w=80u l=1u ng=8 as=24p ad=24p ps=161u pd=161u ; feedback from C1 itself, so the bus can rise and give the switches full drive
+* input stage
+xtail tail nref vssa vssa sg13_lv_nmos w=60u l=1u ng=6 as=18p ad=18p ps=121u pd=121u ; 0.6 mA, which keeps the pole at drv well above the loop's unity gain
+xin1 mir vfb tail vssa sg13_lv_nmos w=80u l=1u ng=8 as=24p ad=24p ps=161u pd=161u ; feedback on the diode side, because the driver inverts
+xin2 drv vin tail vssa sg13_lv_nmos w=80u l=1u ng=8 as=24p ad=24p ps=161u pd=161u
 xld1 mir mir vdda vdda sg13_lv_pmos w=200u l=1u ng=20 as=60p ad=60p ps=401u pd=401u ; wide, so the diode leaves xin1 in saturation at 1.08 V and -40 C
-xld2 pbus mir vdda vdda sg13_lv_pmos w=200u l=1u ng=20 as=60p ad=60p ps=401u pd=401u ; sources up to the full tail current
+xld2 drv mir vdda vdda sg13_lv_pmos w=200u l=1u ng=20 as=60p ad=60p ps=401u pd=401u
 cw_tail tail vssa 5f ; estimate
 cw_mir mir vssa 5f ; estimate
+cw_drv drv vssa 5f ; estimate
+
+* bus driver
+xdrv pbus drv vdda vdda sg13_lv_pmos w=60u l=1u ng=6 as=18p ad=18p ps=121u pd=121u ; same current density as xld2, so drv settles at the mirror's own voltage and the input stage has no systematic offset
+xsink pbus nref vssa vssa sg13_lv_nmos w=9u l=1u ng=3 as=2.7p ad=2.7p ps=19u pd=19u ; 90 uA, 4.5 times the reference, also pulls the bus back after an overshoot
 cw_pbus pbus vssa 10f ; estimate
 
 * preset switches, PMOS because an NMOS has too little drive at the preset level
