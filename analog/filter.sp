@@ -33,8 +33,8 @@ cw_nref nref vssa 5f ; estimate
 
 * input stage
 xtail tail nref vssa vssa sg13_lv_nmos w=60u l=1u ng=6 as=18p ad=18p ps=121u pd=121u ; 0.6 mA, which keeps the pole at drv well above the loop's unity gain
-xin1 mir vfb tail vssa sg13_lv_nmos w=80u l=1u ng=8 as=24p ad=24p ps=161u pd=161u ; feedback on the diode side, because the driver inverts
-xin2 drv vin tail vssa sg13_lv_nmos w=80u l=1u ng=8 as=24p ad=24p ps=161u pd=161u
+xin1 mir vfb tail vssa sg13_lv_nmos w=120u l=1u ng=12 as=36p ad=36p ps=241u pd=241u ; feedback on the diode side, because the driver inverts
+xin2 drv vin tail vssa sg13_lv_nmos w=120u l=1u ng=12 as=36p ad=36p ps=241u pd=241u ; wide for a low tail, which keeps xin2 out of triode while drv swings down to drive the bus
 xld1 mir mir vdda vdda sg13_lv_pmos w=200u l=1u ng=20 as=60p ad=60p ps=401u pd=401u ; wide, so the diode leaves xin1 in saturation at 1.08 V and -40 C
 xld2 drv mir vdda vdda sg13_lv_pmos w=200u l=1u ng=20 as=60p ad=60p ps=401u pd=401u
 cw_tail tail vssa 5f ; estimate
@@ -42,8 +42,8 @@ cw_mir mir vssa 5f ; estimate
 cw_drv drv vssa 5f ; estimate
 
 * bus driver
-xdrv pbus drv vdda vdda sg13_lv_pmos w=60u l=1u ng=6 as=18p ad=18p ps=121u pd=121u ; same current density as xld2, so drv settles at the mirror's own voltage and the input stage has no systematic offset
-xsink pbus nref vssa vssa sg13_lv_nmos w=9u l=1u ng=3 as=2.7p ad=2.7p ps=19u pd=19u ; 90 uA, 4.5 times the reference, also pulls the bus back after an overshoot
+xdrv pbus drv vdda vdda sg13_lv_pmos w=80u l=1u ng=8 as=24p ad=24p ps=161u pd=161u ; sources about 0.7 mA into C1 at ss, -40 C, and has the same current density as xld2, so drv settles at the mirror's own voltage and the input stage has no systematic offset
+xsink pbus nref vssa vssa sg13_lv_nmos w=12u l=1u ng=4 as=3.6p ad=3.6p ps=25u pd=25u ; 120 uA, 6 times the reference, also pulls the bus back after an overshoot
 cw_pbus pbus vssa 10f ; estimate
 
 * preset switches, PMOS because an NMOS has too little drive at the preset level
