@@ -138,8 +138,25 @@ Preset static error at ss_cold
    leaving 27 mV at ss_cold (preset bench). Longer (1 um) devices and wider loads left
    14.1 mV. With the reworked V2I and its replica the follower left 4.5 mV at tt,
    5.2 mV at ss_cold and 13.2 mV at ff_hot, and with the earlier V2I, which is back, it
-   leaves 4.6, 14.1 and 5.9 mV (preset bench, schematic). Open: a follower with more
-   gain at the same speed.
+   leaves 4.6, 14.1 and 5.9 mV (preset bench, schematic).
+
+   With C1 at 777 pF the one-stage follower left 6.1, 15.8 and 5.0 mV at tt, ss_cold and
+   ff_hot (preset bench, signoff sim of commit 1f3f8c7). Hand runs released at 6 us
+   settled to -4.45 mV at tt and -13.9 mV at ss_cold, so the error was mostly static, and
+   a DC sweep of the follower gave offsets of about 40 mV per volt of difference between
+   the mirror diode and the bus. Fix: the pair now drives the gate of a PMOS bus driver
+   (80/1 um, with a 120 uA sink) at the mirror loads' current density, so both drains of
+   the pair sit at the mirror's voltage, and the feedback moved to the diode side because
+   the driver inverts. The pair grew from 80 to 120 um so the tail sits low enough for
+   the driven side to stay in saturation. The preset bench reads 0.55, 0.88 and 0.56 mV
+   at tt, ss_cold and ff_hot and 0.49 to 0.60 mV at the ten crossed corners, and the
+   follower keeps 64.0 degrees or more (preset_buf bench, signoff sim, schematic). Along
+   the way: a 100 um driver at 150 uA left 55 degrees at ff_hot, 125 C with 0.35 V in; a
+   60 um driver at 90 uA faded while C1 charged and read 2.05 mV at ss_cold; an 80 um
+   driver on the 80 um pair left 61 degrees at ff_hot, 125 C, where the tail collapses at
+   0.35 V in; a 160 um pair let the bus overshoot and ring, and read 5.05 mV at ss_cold
+   with a 70 um driver. At ss_cold C1 still overshoots by about 10 mV near 1.5 us and
+   settles within 1.5 mV by 1.9 us, which leaves 0.1 to 0.2 us before the 1.99 us sample.
 
 The replica preset misses the target at the corners
    With rst_n held low the output ran at 142 MHz in the low range at tt (+20% against
