@@ -315,6 +315,15 @@ Trapezoidal steps stop a mismatch sample
    1e-3 and xtrtol 7, which read the 32-cycle frequency within 9 ppm of the reference
    on lock_low at tt, and the bench prints ``fallback_setting = 1``.
 
+   The stop came back at fixed times: lock_low at tt stopped at 29.8 us in the rehearsal
+   of commit 39aa764 and in a signoff sim of the same circuit, and lock_high at ss_cold
+   stopped too, each time with "cause unrecorded" and a 1.25e-21 s step, so no device
+   failed to converge. The logic's input bridge had one threshold at half supply. With a
+   band from 0.4 to 0.6 of the supply, which reads as unknown and which d_cosim ignores,
+   both ran through at the fast setting (signoff sim of commit eb2a8d8 with the band,
+   schematic): lock_low at tt in 31 minutes (0.156%, 231 ppm) and lock_high at ss_cold
+   in 50 minutes. Two runs do not show the stop gone for good, so the fallback stays.
+
 freq_low missed at ff_hot
    In the rehearsal run of .ci/run on a clean clone (commit 156e527, schematic, fast
    setting) lock_low at ff_hot read 443 ppm over reference cycles 97 to 128, and 390 ppm

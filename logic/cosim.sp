@@ -17,7 +17,10 @@ ain [clk_buffered rst_n n_int5 n_int4 n_int3 n_int2 n_int1 n_int0
 + frac15 frac14 frac13 frac12 frac11 frac10 frac9 frac8 frac7 frac6 frac5 frac4 frac3 frac2 frac1 frac0]
 + [d_clk d_rst_n d_n5 d_n4 d_n3 d_n2 d_n1 d_n0
 + d_f15 d_f14 d_f13 d_f12 d_f11 d_f10 d_f9 d_f8 d_f7 d_f6 d_f5 d_f4 d_f3 d_f2 d_f1 d_f0] logic_in
-.model logic_in adc_bridge in_low={supply/2} in_high={supply/2} rise_delay=100p fall_delay=100p
+* A band between the thresholds reads as unknown, which d_cosim ignores, so an input that
+* dwells at mid supply through rejected steps cannot toggle the logic back and forth. With
+* one threshold at half supply, trapezoidal lock runs stopped with "Timestep too small".
+.model logic_in adc_bridge in_low={0.4*supply} in_high={0.6*supply} rise_delay=100p fall_delay=100p
 
 * RTL; the vector order is {clk, rst_n, n_int, frac}
 acore [d_clk d_rst_n d_n5 d_n4 d_n3 d_n2 d_n1 d_n0
