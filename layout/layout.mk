@@ -1,5 +1,5 @@
 # Drawn pump, PFD and idle follower, with schematics for LVS
-.PHONY: layout layout-plots
+.PHONY: layout extracted layout-plots
 
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 DRAWN := cp pfd idlebuf
@@ -39,6 +39,18 @@ $(DRAWN:%=build/layout/%.gds) &: layout/draw.tcl
 build/layout/%.sp: analog/%.sp
 	mkdir -p build/layout
 	grep -v '^cw_' $< > $@
+
+# Own extraction for simulation: Magic lists every finger as a device, so parallel
+# fingers are merged into one device with m, their junction areas summed.
+extracted: $(DRAWN:%=build/extracted/own_%.spice)
+
+build/extracted/own_%.spice: build/layout/%.gds build/layout/%.sp layout/extract.tcl layout/fingers.py
+	rm -rf build/extracted/$*
+	mkdir -p build/extracted/$*
+	$(PYTHON_EXE) layout/fingers.py flatten $< build/extracted/$*/flat.gds
+	cd build/extracted/$* && magic -dnull -noconsole -rcfile $(MAGICRC) ../../../layout/extract.tcl $* < /dev/null > extract.log 2>&1
+	grep -q "^EXTRACTED $*" build/extracted/$*/extract.log || { tail -20 build/extracted/$*/extract.log; exit 1; }
+	$(PYTHON_EXE) layout/fingers.py merge $* build/extracted/$*/fingers.spice build/layout/$*.sp $@ | tee build/extracted/$*/merge.log
 
 layout-plots: layout
 	$(PYTHON_EXE) doc/layoutplot.py $(DRAWN:%=build/layout/%.gds) doc/plots
