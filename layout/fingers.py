@@ -103,6 +103,9 @@ def merge(devices):
                tuple(sorted((drain, source))))
         groups.setdefault(key, []).append(device)
 
+    # Fingers become m copies rather than ng fingers of one device, because the kit
+    # divides the fringe capacitance by ng (1.3% slower PFD reset with ng). Junction
+    # areas are totalled on each net and shared out over the copies.
     merged = []
     for (model, width, length, gate, bulk, _), fingers in groups.items():
         drain, source = fingers[0]["nodes"][0], fingers[0]["nodes"][2]
