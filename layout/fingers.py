@@ -104,8 +104,9 @@ def merge(devices):
         groups.setdefault(key, []).append(device)
 
     # Fingers become m copies rather than ng fingers of one device, because the kit
-    # divides the fringe capacitance by ng (1.3% slower PFD reset with ng). Junction
-    # areas are totalled on each net and shared out over the copies.
+    # divides the fringe capacitance by ng (1.3% slower PFD reset with ng). The kit
+    # scales threshold mismatch by m, so the spread holds. Junction areas are totalled
+    # on each net and shared out over the copies.
     merged = []
     for (model, width, length, gate, bulk, _), fingers in groups.items():
         drain, source = fingers[0]["nodes"][0], fingers[0]["nodes"][2]
@@ -121,12 +122,9 @@ def merge(devices):
             perimeter[near] += count * number(params.get("pd", "0"))
             area[far] += count * number(params.get("as", "0"))
             perimeter[far] += count * number(params.get("ps", "0"))
-        if drain == source:
-            share = 0.5
-        else:
-            share = 1.0
+        share = 0.5 if drain == source else 1.0
         merged.append({
-            "nodes": [drain, gate, source, bulk], "model": model, "fingers": len(fingers),
+            "nodes": [drain, gate, source, bulk], "model": model,
             "w": width, "l": length, "m": copies,
             "ad": share * area[drain] / copies, "pd": share * perimeter[drain] / copies,
             "as": share * area[source] / copies, "ps": share * perimeter[source] / copies,

@@ -45,12 +45,12 @@ build/layout/%.sp: analog/%.sp
 extracted: $(DRAWN:%=build/extracted/own_%.spice)
 
 build/extracted/own_%.spice: build/layout/%.gds build/layout/%.sp layout/extract.tcl layout/fingers.py
-	rm -rf build/extracted/$*
+	rm -rf $@ build/extracted/$*
 	mkdir -p build/extracted/$*
 	$(PYTHON_EXE) layout/fingers.py flatten $< build/extracted/$*/flat.gds
 	cd build/extracted/$* && magic -dnull -noconsole -rcfile $(MAGICRC) ../../../layout/extract.tcl $* < /dev/null > extract.log 2>&1
 	grep -q "^EXTRACTED $*" build/extracted/$*/extract.log || { tail -20 build/extracted/$*/extract.log; exit 1; }
-	$(PYTHON_EXE) layout/fingers.py merge $* build/extracted/$*/fingers.spice build/layout/$*.sp $@ | tee build/extracted/$*/merge.log
+	$(PYTHON_EXE) layout/fingers.py merge $* build/extracted/$*/fingers.spice build/layout/$*.sp $@
 
 layout-plots: layout
 	$(PYTHON_EXE) doc/layoutplot.py $(DRAWN:%=build/layout/%.gds) doc/plots
