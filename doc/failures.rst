@@ -459,3 +459,29 @@ A cell listed without a layout
    layout, and the row failed as judged on the schematic. Fix: the UP-current deck
    includes the bias block as stimulus, and the configuration lists the pump alone.
 
+
+Every finger a device in the loop
+   Magic's extraction lists each finger as its own device: 86, 48 and 44 devices for the
+   pump, PFD and idle follower against 12, 38 and 17 in their schematics, about 111 more
+   devices at every time point of every lock transient. Magic's own ``ext2spice merge``
+   keeps the first finger's junction areas times M, 4.6% too much on the pump. Fix:
+   layout/fingers.py merges parallel fingers (same model, width, length, gate and bulk,
+   drain and source in either order) into m copies, totals the junction areas on each
+   net and shares them out, drops shorted dummies and folds nets reached only by
+   capacitors into their neighbours (one such net had made the PFD's operating point
+   singular). Merging into ng fingers of one device instead moved the PFD reset delay by
+   -1.3 to -1.7%, because the kit divides the fringe capacitance by ng; with m copies it
+   stays within 0.1% of Magic's finger netlist. The block configurations read the same
+   UP current (19.9997, 19.9833 and 20.0413 uA) and follower margin (77.88, 86.42 and
+   67.16 degrees) from both netlists at tt, ss_cold and ff_hot, and the pump's mismatch
+   spread over 60 samples at tt is within 3% of the schematic's (signoff run and signoff
+   sim of commit e6f6bf1).
+
+The drawn PFD's reset delay
+   Extracted, the PFD's reset delay reads 336.7 / 385.4 ps at tt, 475.1 / 514.0 ps at
+   ss_cold and 261.6 / 289.7 ps at ff_hot (-40 / 125 C), against 328.1 / 362.9, 455.0 /
+   491.2 and 257.9 / 284.2 ps on the schematic (signoff sim of the pfd bench, commit
+   e6f6bf1), and its skew grows to 26.6 ps at ss_cold, 125 C. The drawing carries 117 fF
+   of wiring against the schematic's 22 fF of estimates, and the reset RC does not offset
+   that delay. The span, 262 to 514 ps, is wider than the 250 to 500 ps window. Open: the
+   whole loop keeps the PFD's schematic until the drawing or the reset path is changed.
