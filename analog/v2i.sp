@@ -30,7 +30,7 @@ cw_ivco ivco vssa 10f ; estimate, route to the ring
 
 * limit, the excess over the limit is mirrored back into ivco
 xnx xs sum vssa vssa sg13_lv_nmos w=10u l=1u ng=2 as=3p ad=3p ps=21u pd=21u ; copy of the sum current
-xplim xs ib_v2i vdda vdda sg13_lv_pmos w=10.5u l=2u ng=2 as=3.15p ad=3.15p ps=21.6u pd=21.6u ; 26 uA from the reference, less the tracking sink
+xplim xs ib_v2i vdda vdda sg13_lv_pmos w=10.5u l=2u ng=2 as=3.15p ad=3.15p ps=21.6u pd=21.6u ; about 24.5 uA from the 10 uA reference, less the tracking sink
 
 * The limit falls as the chip warms, as the ring's current for a given frequency does: the
 * diode takes what its resistor leaves of 10 uA, and its copy is drawn off the limit source.
