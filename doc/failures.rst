@@ -201,6 +201,26 @@ High band at ss_cold and the ceiling at ff_hot
    ripple reached it through the limit's excess node, and f(0.75 V) read 237 MHz after
    a step against 309.5 MHz from the operating point (tt, hand run). It was taken out.
 
+   Fix: a limit that falls as the chip warms, and larger trim steps. A diode fed with
+   10 uA beside a resistor takes what the resistor leaves, and 1.7 times its current is
+   drawn off the limit's source, about 2 uA at ss_cold, -40 C, 3.2 uA at tt and 5.1 uA at
+   ff_hot, 125 C (DC hand runs), out of about 24.5 uA. The limit is fed from the fixed
+   reference, not from the ring's side, and a step run at ss_cold, -40 C read 246.67 MHz
+   at 0.75 V after steps, as from the operating point, so the ring's ripple no longer
+   reaches it. The tracking limit alone left code 3 at 35.6 uA at 0.75 V at ss_cold,
+   -40 C, because the input at 2.1 units cannot reach the current for 240 MHz there, so
+   the trim increments went from 0.35 and 0.75 to 0.4 and 1.05 of code 0 (the preset
+   replica with them). That took the ceiling at ff_hot, 125 C to 417.7 MHz by estimate,
+   because a return of exactly twice the excess does not cancel the output mirror's copy
+   when the two sit at different drain voltages, so the return is now 2.2 times the
+   excess. The band bench reads a high margin of +2.77% at ss_cold, -40 C and a ceiling of
+   375.7 MHz at ff_hot, 125 C (signoff sim of commits e03bb8f and 06485e4, schematic).
+   At ss_cold, -40 C the limit delivers about 40 uA against 44 uA, because the ring's
+   diode leaves the output mirror about 0.3 V. The larger steps raise the loop gain at
+   the cold ends: by a DC sweep of the V2I combined with the ring at fixed currents, g at
+   the lock target is 1.38 (low) and 1.25 (high) at tt, -40 C, 1.63 (high) at ff_hot,
+   -40 C and 0.61 to 0.64 (high) at ss_cold, against the 0.7 to 1.2 that FC3 asks.
+
 Curve windows too short for the earlier V2I
    With the earlier V2I back, the curve deck's 100 ns window at 0.35 V held only one or
    two output edges at ss_cold and tt (code 0 runs near 8 MHz there), so every trim
@@ -388,6 +408,15 @@ The fast setting's frequency readings are a draw
    schematic), against 271, 68 and 17 ppm at the fast setting, so the setting is not
    changed. A clean lock_low run at ff_hot on the earlier filter had not finished after
    150 minutes and was stopped.
+
+   Splitting the tolerance between Newton and the step control did not help either. With
+   the logic's bridge thresholds at 0.4 and 0.6 of the supply (signoff sim of lock_low at
+   tt, schematic of commit eb2a8d8), the fast setting (trapezoidal, reltol 5e-3, trtol 1)
+   read 0.156% and 231 ppm in 31 minutes; reltol 1e-3 with xtrtol 5, the same step
+   tolerance with Newton five times tighter, read 0.269% and 59 ppm in 32 minutes; reltol
+   2.5e-3 with xtrtol 2 read 0.225% and 27 ppm in 31 minutes. The rms of 8-us windows
+   from 20 us on was 179, 134 and 46 ppm. One run each cannot separate these from the
+   draw, and none reads the 8-cycle row near the reference, so the setting stays.
 
 The whole run did not finish in the CI time
    The submitted commit 6588f8b ran out of CI's 120 minutes inside ``signoff run
