@@ -4,12 +4,12 @@
 * UP half, set by rising ref
 xmp_ua1  ua1 rst vdda vdda sg13_lv_pmos w=1u l=0.13u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u          $ no arming while reset is high
 xmp_ua2  ua ref ua1 vdda sg13_lv_pmos w=1u l=0.13u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u            $ arms while ref is low
-xmn_ua   ua rst vssa vssa sg13_lv_nmos w=4u l=0.13u ng=1 as=1.2p ad=1.2p ps=8.6u pd=8.6u           $ disarms on reset, strong so the RC sets the delay
-xmp_ub   ub ua vdda vdda sg13_lv_pmos w=12u l=0.13u ng=3 as=3.6p ad=3.6p ps=24.6u pd=24.6u         $ clears ub fast, its edge sets the output skew
+xmn_ua   ua rst vssa vssa sg13_lv_nmos w=8u l=0.13u ng=2 as=2.4p ad=2.4p ps=16.6u pd=16.6u         $ disarms on reset, strong so the RC sets the delay
+xmp_ub   ub ua vdda vdda sg13_lv_pmos w=18u l=0.13u ng=4 as=5.4p ad=5.4p ps=36.6u pd=36.6u         $ clears ub fast, its edge sets the output skew
 xmn_ub1  ub ref un vssa sg13_lv_nmos w=6u l=0.13u ng=2 as=1.8p ad=1.8p ps=12.6u pd=12.6u           $ sets on the ref edge
 xmn_ub2  un ua vssa vssa sg13_lv_nmos w=6u l=0.13u ng=2 as=1.8p ad=1.8p ps=12.6u pd=12.6u           $ series with xmn_ub1
-xmp_uo   up ub vdda vdda sg13_lv_pmos w=6u l=0.13u ng=2 as=1.8p ad=1.8p ps=12.6u pd=12.6u          $ output inverter
-xmn_uo   up ub vssa vssa sg13_lv_nmos w=3u l=0.13u ng=1 as=0.9p ad=0.9p ps=6.6u pd=6.6u           $ output inverter
+xmp_uo   up ub vdda vdda sg13_lv_pmos w=8u l=0.13u ng=2 as=2.4p ad=2.4p ps=16.6u pd=16.6u          $ output inverter
+xmn_uo   up ub vssa vssa sg13_lv_nmos w=5u l=0.13u ng=2 as=1.5p ad=1.5p ps=10.6u pd=10.6u         $ output inverter, its fall ends the reset
 xmn_ut   upb vdda ub vssa sg13_lv_nmos w=1u l=0.13u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u           $ pass gate, matches the inverter delay for the upb crossing
 xmp_ut   upb vssa ub vdda sg13_lv_pmos w=2u l=0.13u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u           $ pass gate
 xmp_uk   ub up vdda vdda sg13_lv_pmos w=0.15u l=1u ng=1 as=0.045p ad=0.045p ps=0.9u pd=0.9u        $ weak keeper, ub floats while ref is low
@@ -20,12 +20,12 @@ xmn_uak  ua ub vssa vssa sg13_lv_nmos w=0.15u l=2u ng=1 as=0.045p ad=0.045p ps=0
 * DN half, set by rising div
 xmp_da1  da1 rst vdda vdda sg13_lv_pmos w=1u l=0.13u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u          $ as xmp_ua1
 xmp_da2  da div da1 vdda sg13_lv_pmos w=1u l=0.13u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u            $ as xmp_ua2
-xmn_da   da rst vssa vssa sg13_lv_nmos w=4u l=0.13u ng=1 as=1.2p ad=1.2p ps=8.6u pd=8.6u           $ as xmn_ua
-xmp_db   db da vdda vdda sg13_lv_pmos w=12u l=0.13u ng=3 as=3.6p ad=3.6p ps=24.6u pd=24.6u         $ as xmp_ub
+xmn_da   da rst vssa vssa sg13_lv_nmos w=8u l=0.13u ng=2 as=2.4p ad=2.4p ps=16.6u pd=16.6u           $ as xmn_ua
+xmp_db   db da vdda vdda sg13_lv_pmos w=18u l=0.13u ng=4 as=5.4p ad=5.4p ps=36.6u pd=36.6u         $ as xmp_ub
 xmn_db1  db div dn1 vssa sg13_lv_nmos w=6u l=0.13u ng=2 as=1.8p ad=1.8p ps=12.6u pd=12.6u          $ as xmn_ub1
 xmn_db2  dn1 da vssa vssa sg13_lv_nmos w=6u l=0.13u ng=2 as=1.8p ad=1.8p ps=12.6u pd=12.6u          $ as xmn_ub2
-xmp_do   dn db vdda vdda sg13_lv_pmos w=6u l=0.13u ng=2 as=1.8p ad=1.8p ps=12.6u pd=12.6u          $ as xmp_uo
-xmn_do   dn db vssa vssa sg13_lv_nmos w=3u l=0.13u ng=1 as=0.9p ad=0.9p ps=6.6u pd=6.6u           $ as xmn_uo
+xmp_do   dn db vdda vdda sg13_lv_pmos w=8u l=0.13u ng=2 as=2.4p ad=2.4p ps=16.6u pd=16.6u          $ as xmp_uo
+xmn_do   dn db vssa vssa sg13_lv_nmos w=5u l=0.13u ng=2 as=1.5p ad=1.5p ps=10.6u pd=10.6u           $ as xmn_uo
 xmn_dt   dnb vdda db vssa sg13_lv_nmos w=1u l=0.13u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u           $ as xmn_ut
 xmp_dt   dnb vssa db vdda sg13_lv_pmos w=2u l=0.13u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u           $ as xmp_ut
 xmp_dk   db dn vdda vdda sg13_lv_pmos w=0.15u l=1u ng=1 as=0.045p ad=0.045p ps=0.9u pd=0.9u        $ as xmp_uk
@@ -36,18 +36,18 @@ xmn_dak  da db vssa vssa sg13_lv_nmos w=0.15u l=2u ng=1 as=0.045p ad=0.045p ps=0
 * both outputs set pull rstx low
 xmp_r1   rstx up vdda vdda sg13_lv_pmos w=2u l=0.13u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u          $ recharges the delay node after reset
 xmp_r2   rstx dn vdda vdda sg13_lv_pmos w=2u l=0.13u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u          $ recharges the delay node after reset
-xmn_r1   rstx up rn vssa sg13_lv_nmos w=4u l=0.13u ng=1 as=1.2p ad=1.2p ps=8.6u pd=8.6u            $ series pair, strong against the delay resistor
-xmn_r2   rn dn vssa vssa sg13_lv_nmos w=4u l=0.13u ng=1 as=1.2p ad=1.2p ps=8.6u pd=8.6u             $ series pair
+xmn_r1   rstx up rn vssa sg13_lv_nmos w=6u l=0.13u ng=2 as=1.8p ad=1.8p ps=12.6u pd=12.6u          $ series pair, strong against the delay resistor
+xmn_r2   rn dn vssa vssa sg13_lv_nmos w=6u l=0.13u ng=2 as=1.8p ad=1.8p ps=12.6u pd=12.6u           $ series pair
 
 * reset delay, an RC read by an nmos threshold
 * The delay node falls from vdda and rst rises once xmn_rd lets go, near VTN. A slow
 * corner (high VTN, low supply) then reads the RC early and a fast one late, which
 * makes up for the gate delays around the loop.
-xr_dly   rstx rdly vssa rppd w=0.5u l=14u b=0                                                           $ 7 k
+xr_dly   rstx rdly vssa rppd w=0.5u l=18u b=0                                                           $ 9.4 k
 xc_dly   rdly vssa cap_cmim w=4u l=4u                                                                    $ 24 fF
-xmp_rx   rst rstx vdda vdda sg13_lv_pmos w=1.5u l=0.13u ng=1 as=0.45p ad=0.45p ps=3.6u pd=3.6u     $ pulls rst up only while both outputs are set
-xmn_rd   rst rdly rm vssa sg13_lv_nmos w=4u l=0.13u ng=1 as=1.2p ad=1.2p ps=8.6u pd=8.6u           $ holds rst low against xmp_rx until the delay node is near VTN
-xmn_rn   rm rst_n vssa vssa sg13_lv_nmos w=4u l=0.13u ng=1 as=1.2p ad=1.2p ps=8.6u pd=8.6u          $ series with xmn_rd
+xmp_rx   rst rstx vdda vdda sg13_lv_pmos w=4u l=0.13u ng=1 as=1.2p ad=1.2p ps=8.6u pd=8.6u         $ pulls rst up only while both outputs are set, fast so the gates take less of the delay
+xmn_rd   rst rdly rm vssa sg13_lv_nmos w=8u l=0.13u ng=2 as=2.4p ad=2.4p ps=16.6u pd=16.6u         $ holds rst low against xmp_rx until the delay node is near VTN
+xmn_rn   rm rst_n vssa vssa sg13_lv_nmos w=8u l=0.13u ng=2 as=2.4p ad=2.4p ps=16.6u pd=16.6u        $ series with xmn_rd
 xmp_rn   rst rst_n vdda vdda sg13_lv_pmos w=2u l=0.13u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u         $ holds reset while rst_n is low
 
 * wire loads, estimates

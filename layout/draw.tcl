@@ -697,21 +697,21 @@ new_block pfd {}
 
 add_row pmos vdda top {
     {0.15 2 1 ub ua vdda under} {0.15 1 1 up ub vdda under} {2 0.13 1 vssa upb ub under}
-    {6 0.13 2 ub up vdda under} {12 0.13 3 ua ub vdda under} {2 0.13 1 up rstx vdda under}
-    {1 0.13 1 ref ua ua1 under} {1 0.13 1 rst ua1 vdda under} {1.5 0.13 1 rstx rst vdda}
+    {8 0.13 2 ub vdda up under} {18 0.13 4 ua vdda ub under} {2 0.13 1 up rstx vdda under}
+    {1 0.13 1 ref ua ua1 under} {1 0.13 1 rst ua1 vdda under} {4 0.13 1 rstx rst vdda}
     {2 0.13 1 rst_n rst vdda} {1 0.13 1 rst da1 vdda under} {1 0.13 1 div da da1 under}
-    {2 0.13 1 dn rstx vdda under} {12 0.13 3 da db vdda under} {6 0.13 2 db dn vdda under}
+    {2 0.13 1 dn rstx vdda under} {18 0.13 4 da vdda db under} {8 0.13 2 db vdda dn under}
     {2 0.13 1 vssa dnb db under} {0.15 1 1 dn db vdda under} {0.15 2 1 db da vdda under}
 }
 set at [add_row nmos vssa bottom {
-    {0.15 2 1 ub ua vssa} {0.15 1 1 up ub vssa} {1 0.13 1 vdda upb ub} {3 0.13 1 ub up vssa}
-    {6 0.13 2 ref ub un} {6 0.13 2 ua un vssa} {4 0.13 1 up rstx rn under}
-    {4 0.13 1 dn rn vssa under} {4 0.13 1 rst_n rm vssa under} {4 0.13 1 rst ua vssa}
-    {4 0.13 1 rdly rst rm under} {4 0.13 1 rst da vssa} {6 0.13 2 da dn1 vssa}
-    {6 0.13 2 div db dn1} {3 0.13 1 db dn vssa} {1 0.13 1 vdda dnb db} {0.15 1 1 dn db vssa}
+    {0.15 2 1 ub ua vssa} {0.15 1 1 up ub vssa} {1 0.13 1 vdda upb ub} {5 0.13 2 ub vssa up}
+    {6 0.13 2 ref ub un} {6 0.13 2 ua un vssa} {6 0.13 2 up rn rstx under}
+    {6 0.13 2 dn vssa rn under} {8 0.13 2 rst_n vssa rm under} {8 0.13 2 rst vssa ua}
+    {8 0.13 2 rdly rm rst under} {8 0.13 2 rst vssa da} {6 0.13 2 da dn1 vssa}
+    {6 0.13 2 div db dn1} {5 0.13 2 db vssa dn} {1 0.13 1 vdda dnb db} {0.15 1 1 dn db vssa}
     {0.15 2 1 db da vssa}
 }]
-add_row nmos vssa bottom {{rppd 0.5 14 rstx rdly} {cap_cmim 4 4 rdly vssa}} [expr {[lindex $at 10] - 15.5}]
+add_row nmos vssa bottom {{rppd 0.5 18 rstx rdly} {cap_cmim 4 4 rdly vssa}} [expr {[lindex $at 10] - 19.5}]
 route {ref div rst_n up upb dn dnb}
 write_block pfd
 
