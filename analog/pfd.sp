@@ -42,10 +42,12 @@ xmn_r2   rn dn vssa vssa sg13_lv_nmos w=6u l=0.13u ng=2 as=2.04p ad=1.14p ps=13.
 * reset delay, an RC read by an nmos threshold
 * The delay node falls from vdda and rst rises once xmn_rd lets go, near VTN. A slow
 * corner (high VTN, low supply) then reads the RC early and a fast one late, which
-* makes up for the gate delays around the loop.
+* makes up for the gate delays around the loop. Those gates spread over the corners
+* about twice as far as the RC, so the reset gate, the disarm devices and the output
+* inverters are sized for speed and the RC carries about 70% of the delay at tt.
 xr_dly   rstx rdly vssa rppd w=0.5u l=18u b=0                                                        $ 9.4 k
 xc_dly   rdly vssa cap_cmim w=4u l=4u                                                                $ 24 fF
-xmp_rx   rst rstx vdda vdda sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u       $ pulls rst up only while both outputs are set, fast so the gates take less of the delay
+xmp_rx   rst rstx vdda vdda sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u       $ pulls rst up only while both outputs are set
 xmn_rd   rst rdly rm vssa sg13_lv_nmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.4u pd=8.76u         $ holds rst low against xmp_rx until the delay node is near VTN
 xmn_rn   rm rst_n vssa vssa sg13_lv_nmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.4u pd=8.76u       $ series with xmn_rd
 xmp_rn   rst rst_n vdda vdda sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u      $ holds reset while rst_n is low

@@ -687,8 +687,9 @@ write_block cp
 # Nothing in it is matched, so every device is one generator instance with its
 # fingers. The UP and DN halves share the rows with the reset gate.
 #
-# The reset delay grows by about 5 ps for each fF on rst or on the delay node,
-# and by about 3 ps for each fF on rstx (ss_cold), so these nets are kept short.
+# The reset delay grows by about 4 ps for each fF on the delay node, and by about
+# 1.4 and 0.9 ps for each fF on rst and rstx (ss_cold, -40 C), so these nets are
+# kept short.
 # The pmos row is turned, with its gates facing the nmos row, and the reset
 # devices that drive rst and read the delay node are turned the other way, so
 # that rst stays between the two rows and the delay node next to the RC row.
