@@ -512,5 +512,16 @@ The drawn PFD's reset delay
    491.2 and 257.9 / 284.2 ps on the schematic (signoff sim of the pfd bench, commit
    e6f6bf1), and its skew grows to 26.6 ps at ss_cold, 125 C. The drawing carries 117 fF
    of wiring against the schematic's 22 fF of estimates, and the reset RC does not offset
-   that delay. The span, 262 to 514 ps, is wider than the 250 to 500 ps window. Open: the
-   whole loop keeps the PFD's schematic until the drawing or the reset path is changed.
+   that delay. The span, 262 to 514 ps, is wider than the 250 to 500 ps window. After rst
+   the gates took 82 ps (ff_hot, -40 C) to 199 ps (ss_cold, 125 C), about twice the
+   spread of the RC part, and the RC itself moves about 22% with the resistor and
+   capacitor corners. A shorter resistor widened the spread (469.5 / 226.7 ps at ss_cold,
+   125 C and ff_hot, -40 C). Fix: faster gates on the reset path (xmp_rx 4 um, xmn_rd,
+   xmn_rn, xmn_ua and xmn_da 8 um, xmp_ub and xmp_db 18 um, the outputs 8 / 5 um, the
+   reset pair 6 um) and a 9.4 kohm delay resistor, so the RC carries about 70% of the
+   delay at tt. Extracted, it reads 334.5 / 364.8 ps at tt, 437.0 / 477.1 ps at ss_cold
+   and 269.4 / 281.3 ps at ff_hot with 19.7 ps of skew or less, and 304.9 to 421.2 ps on
+   the schematic at the ten crossed corners (signoff sim, commit 1d811b2). The schematic
+   now takes the drawn fingers' junction areas and wire estimates that follow the
+   extraction within 7 ps; estimates that counted the coupling between nets that switch
+   together as load to ground had read 26 ps high.
