@@ -110,16 +110,21 @@ configuration of kind analog (`signoff/cp.toml`, `pfd.toml`, `idlebuf.toml`) wit
 DRC errors, an LVS match and one row simulated on the extracted netlist. A planted layout
 fault (one OFFSET finger wired to DN) is caught by LVS.
 
-| Block | Area | Extracted devices (schematic instances) | Row on the extracted block: tt / ss_cold / ff_hot |
-|---|---|---|---|
-| cp | 8,961 um^2 | 86 (12) | UP current 20.00 / 19.98 / 20.04 uA (18 to 22 uA) |
-| pfd | 1,859 um^2 | 48 (36) | reset delay 353.6 / 476.0 / 289.5 ps (250 to 500 ps) |
-| idlebuf | 4,496 um^2 | 44 (13) | least phase margin 77.9 / 86.4 / 67.2 deg (60 deg or more) |
+Magic lists every finger as its own device, which would add about 111 devices to every
+time point of the lock transients. `layout/fingers.py` therefore merges Magic's
+extraction into one device per set of parallel fingers (m copies, junction areas totalled
+on each net) and keeps its wiring capacitance, and every configuration, the whole loop's
+included, simulates that netlist. The lock deck holds 155 kit transistors either way.
 
-Magic extracts every finger as a device, so the drawn blocks would add about 117 device
-evaluations at every time point of the lock transients. The main configuration keeps
-their schematics until the loop's cost allows it, and cp_mismatch is still judged on the
-schematic (pending).
+| Block | Area | Devices from Magic, merged (schematic) | Row on the extracted block: tt / ss_cold / ff_hot |
+|---|---|---|---|
+| cp | 8,961 um^2 | 86, 12 (12) | UP current 20.00 / 19.98 / 20.04 uA (18 to 22 uA) |
+| pfd | 1,923 um^2 | 58, 38 (38) | reset delay 350.9 / 437.5 / 281.4 ps (250 to 500 ps) |
+| idlebuf | 4,496 um^2 | 44, 17 (17) | least phase margin 77.9 / 86.4 / 67.2 deg (60 deg or more) |
+
+The figures are from `signoff run` of each block's configuration on commits e6f6bf1 (cp,
+idlebuf) and 1d811b2 (pfd). The merged pump reads the same UP current as Magic's finger
+netlist, and its mismatch spread over 60 samples at tt is within 3% of the schematic's.
 
 ## Use
 
