@@ -110,7 +110,7 @@ configuration of kind analog (`signoff/cp.toml`, `pfd.toml`, `idlebuf.toml`) wit
 DRC errors, an LVS match and one row simulated on the extracted netlist. A planted layout
 fault (one OFFSET finger wired to DN) is caught by LVS.
 
-Magic lists every finger as its own device, which would add about 111 devices to every
+Magic lists every finger as its own device, which would add about 120 devices to every
 time point of the lock transients. `layout/fingers.py` therefore merges Magic's
 extraction into one device per set of parallel fingers (m copies, junction areas totalled
 on each net) and keeps its wiring capacitance, and every configuration, the whole loop's
