@@ -15,9 +15,9 @@ cw_d1 d1 vssa 5f ; estimate
 
 * trim copies into the sum node
 xp1 sum d1 vdda vdda sg13_lv_pmos w=4.4u l=2u ng=1 as=1.32p ad=1.32p ps=9.4u pd=9.4u ; code 0 ratio
-xp2 d2 d1 vdda vdda sg13_lv_pmos w=1.76u l=2u ng=1 as=0.528p ad=0.528p ps=4.12u pd=4.12u ; adds 0.4 of code 0
+xp2 d2 d1 vdda vdda sg13_lv_pmos w=1.54u l=2u ng=1 as=0.46p ad=0.46p ps=3.7u pd=3.7u ; adds 0.35 of code 0
 xs2 d2 trim0 sum vssa sg13_lv_nmos w=2u l=0.13u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u ; passes at the low sum level
-xp3 d3 d1 vdda vdda sg13_lv_pmos w=4.62u l=2u ng=1 as=1.39p ad=1.39p ps=9.84u pd=9.84u ; adds 1.05 of code 0, so code 3 reaches 240 MHz by 0.75 V at ss_cold, -40 C
+xp3 d3 d1 vdda vdda sg13_lv_pmos w=3.3u l=2u ng=1 as=0.99p ad=0.99p ps=7.2u pd=7.2u ; adds 0.75 of code 0
 xs3 d3 trim1 sum vssa sg13_lv_nmos w=2u l=0.13u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u ; passes at the low sum level
 cw_d2 d2 vssa 3f ; estimate
 cw_d3 d3 vssa 3f ; estimate
@@ -28,20 +28,11 @@ xnd sum sum vssa vssa sg13_lv_nmos w=10u l=1u ng=2 as=3p ad=3p ps=21u pd=21u ; w
 xno ivco sum vssa vssa sg13_lv_nmos w=20u l=1u ng=4 as=6p ad=6p ps=41u pd=41u ; twice the sum current
 cw_ivco ivco vssa 10f ; estimate, route to the ring
 
-* limit, the excess over the limit is mirrored back into ivco
+* limit, the excess over 21 uA is mirrored back into ivco
 xnx xs sum vssa vssa sg13_lv_nmos w=10u l=1u ng=2 as=3p ad=3p ps=21u pd=21u ; copy of the sum current
-xplim xs ib_v2i vdda vdda sg13_lv_pmos w=10.5u l=2u ng=2 as=3.15p ad=3.15p ps=21.6u pd=21.6u ; about 24.5 uA from the 10 uA reference, less the tracking sink
-
-* The limit falls as the chip warms, as the ring's current for a given frequency does: the
-* diode takes what its resistor leaves of 10 uA, and its copy is drawn off the limit source.
-xpf tk ib_v2i vdda vdda sg13_lv_pmos w=4u l=2u ng=1 as=1.2p ad=1.2p ps=8.6u pd=8.6u ; 10 uA into the diode and its resistor
-xnk tk tk vssa vssa sg13_lv_nmos w=2u l=2u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u ; diode
-xrk tk vssa vssa rppd w=0.5u l=70u ; takes about 9 uA cold and 7.5 uA hot
-xnm xs tk vssa vssa sg13_lv_nmos w=3.4u l=2u ng=1 as=1.02p ad=1.02p ps=7.4u pd=7.4u ; 1.7 times the diode, 2 uA cold and 5 uA hot
-cw_tk tk vssa 3f ; estimate
-
+xplim xs ib_v2i vdda vdda sg13_lv_pmos w=8.4u l=2u ng=2 as=2.5p ad=2.5p ps=18u pd=18u ; 21 uA from the reference, 42 uA at the ring
 xpe xs xs vdda vdda sg13_lv_pmos w=4u l=1u ng=1 as=1.2p ad=1.2p ps=8.6u pd=8.6u ; takes only the excess, off below the limit
-xpe2 ivco xs vdda vdda sg13_lv_pmos w=8.8u l=1u ng=2 as=2.6p ad=2.6p ps=19u pd=19u ; 2.2 times the excess, a little over the output mirror's share so the ceiling stays flat up to 1.32 V
+xpe2 ivco xs vdda vdda sg13_lv_pmos w=8u l=1u ng=2 as=2.4p ad=2.4p ps=17u pd=17u ; twice the excess, cancels it at the output
 cw_xs xs vssa 3f ; estimate
 
 * preset replica, the input device scaled by the trim code at the band-top current
@@ -50,14 +41,14 @@ xpr vpre ib_v2i vdda vdda sg13_lv_pmos w=2.4u l=2u ng=1 as=0.72p ad=0.72p ps=5.4
 xra vpre vpre ra vssa sg13_lv_nmos w=3u l=10u ng=1 as=0.9p ad=0.9p ps=6.6u pd=6.6u ; same as the input
 xrra ra vssa vssa rppd w=0.5u l=60u ; same as Rs
 xroa vdda ra vssa rppd w=0.5u l=800u ; same offset as the input
-xrb vpre vpre rb vssa sg13_lv_nmos w=1.2u l=10u ng=1 as=0.36p ad=0.36p ps=3u pd=3u ; 0.4 of the input
+xrb vpre vpre rb vssa sg13_lv_nmos w=1.05u l=10u ng=1 as=0.32p ad=0.32p ps=2.7u pd=2.7u ; 0.35 of the input
 xsb rb trim0 rbj vssa sg13_lv_nmos w=2u l=0.13u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u ; in the source, so an idle finger neither conducts nor takes offset current
-xrrb rbj vssa vssa rppd w=0.5u l=150u ; Rs scaled by 1/0.4
-xrob vdda rbj vssa rppd w=0.5u l=2000u ; offset resistor scaled with it, same offset voltage
-xrc vpre vpre rc vssa sg13_lv_nmos w=3.15u l=10u ng=1 as=0.945p ad=0.945p ps=6.9u pd=6.9u ; 1.05 of the input
+xrrb rbj vssa vssa rppd w=0.5u l=171.4u ; Rs scaled by 1/0.35
+xrob vdda rbj vssa rppd w=0.5u l=2286u ; offset resistor scaled with it, same offset voltage
+xrc vpre vpre rc vssa sg13_lv_nmos w=2.25u l=10u ng=1 as=0.68p ad=0.68p ps=5.1u pd=5.1u ; 0.75 of the input
 xsc rc trim1 rcj vssa sg13_lv_nmos w=2u l=0.13u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u ; in the source, like xsb
-xrrc rcj vssa vssa rppd w=0.5u l=57.14u ; Rs scaled by 1/1.05
-xroc vdda rcj vssa rppd w=0.5u l=761.9u ; offset resistor scaled with it
+xrrc rcj vssa vssa rppd w=0.5u l=80u ; Rs scaled by 1/0.75
+xroc vdda rcj vssa rppd w=0.5u l=1067u ; offset resistor scaled with it
 cw_rb rb vssa 2f ; estimate
 cw_rc rc vssa 2f ; estimate
 cw_vpre vpre vssa 5f ; estimate
