@@ -201,7 +201,7 @@ High band at ss_cold and the ceiling at ff_hot
    ripple reached it through the limit's excess node, and f(0.75 V) read 237 MHz after
    a step against 309.5 MHz from the operating point (tt, hand run). It was taken out.
 
-   Fix: a limit that falls as the chip warms, and larger trim steps. A diode fed with
+   Built and not kept: a limit that falls as the chip warms, and larger trim steps. A diode fed with
    10 uA beside a resistor takes what the resistor leaves, and 1.7 times its current is
    drawn off the limit's source, about 2 uA at ss_cold, -40 C, 3.2 uA at tt and 5.1 uA at
    ff_hot, 125 C (DC hand runs), out of about 24.5 uA. The limit is fed from the fixed
@@ -220,6 +220,16 @@ High band at ss_cold and the ceiling at ff_hot
    the cold ends: by a DC sweep of the V2I combined with the ring at fixed currents, g at
    the lock target is 1.38 (low) and 1.25 (high) at tt, -40 C, 1.63 (high) at ff_hot,
    -40 C and 0.61 to 0.64 (high) at ss_cold, against the 0.7 to 1.2 that FC3 asks.
+   The lock benches on that circuit (signoff sim of commit ec660b4 at the fast setting,
+   schematic, with the follower's bus driver and the extracted pump and follower) locked
+   the high range at ss_cold for the first time: 0.082% and 38.7 ppm, crossover
+   107.5 kHz. But lock_high at tt read 0.1006% with a crossover of 181.7 kHz, against
+   0.062% at 164.7 kHz before, and that row was met, so the V2I went back to the fixed
+   limit and band_high stays open at ss_cold. The same runs read lock_low 0.236%,
+   0.125% and 0.174% (210, 164 and 172 ppm) at tt, ss_cold and ff_hot, lock_high 0.156%
+   (67 ppm) at ff_hot, and every band margin at the locked corners 2.77% or more; at
+   the crossed corners the band bench read 12.9% or more wherever it finished. A tracking
+   limit with the old trim steps, and a lower loop gain in the high range, is the next try.
 
 Curve windows too short for the earlier V2I
    With the earlier V2I back, the curve deck's 100 ns window at 0.35 V held only one or
