@@ -228,7 +228,7 @@ High band at ss_cold and the ceiling at ff_hot
    limit and band_high stays open at ss_cold. The same runs read lock_low 0.236%,
    0.125% and 0.174% (210, 164 and 172 ppm) at tt, ss_cold and ff_hot, lock_high 0.156%
    (67 ppm) at ff_hot, and every band margin at the locked corners 2.77% or more; at
-   the crossed corners the band bench read 12.9% or more wherever it finished. A tracking
+   the crossed corners the band bench read 12.8% or more wherever it finished. A tracking
    limit with the old trim steps, and a lower loop gain in the high range, is the next try.
 
 Curve windows too short for the earlier V2I

@@ -27,16 +27,15 @@ instead of folding the modulator's noise into fractional spurs.
 
 ## Results
 
-Every figure below comes from the schematic (transistor level with estimated wire loads)
-and names its run. "Rehearsal" is the `.ci/run` of commit 39aa764 on a clean clone with
-an empty HOME on 2026-12-20 (108.6 minutes in all). Its `signoff run` of
-`signoff/fracn.toml` ended SIGNOFF FAIL for one reason: every band run hit the band
-bench's 10-minute time-out, and one (ss_cold, -40 C) had stopped before that on a 50 ns
-curve window that held two edges. The next commit gives the band bench 30 minutes and
-windows of 100 ns between 0.5 and 0.9 V; "band check" is `signoff sim` of that commit's
-band bench at every corner. Every other failing item of the rehearsal is on the pending
-list. The drawn PFD, pump and follower are judged extracted in their own configurations
-(see "Drawn blocks"), while the loop still simulates their schematics.
+Every figure below names its run and comes from the schematic (transistor level with
+estimated wire loads) unless it says extracted. "Rehearsal" is the `.ci/run` of commit
+39aa764 on a clean clone with an empty HOME on 2026-12-20 (108.6 minutes in all), whose
+only failure outside the pending list was the band bench's old 10-minute time-out. Since
+then the preset follower drives the bus through a second stage, the PFD's reset path was
+resized, the whole loop simulates the drawn PFD, pump and follower from their merged
+extraction, and the logic's input bridge reads between 0.4 and 0.6 of the supply; those
+rows name the `signoff sim` runs that read them. The lock rows were not rerun on exactly
+this circuit before this table was written; the whole run of `.ci/run` prints them.
 
 | Row | Limit | tt | ss_cold | ff_hot | Source and status |
 |---|---|---|---|---|---|
@@ -46,15 +45,15 @@ list. The drawn PFD, pump and follower are judged extracted in their own configu
 | freq_high | 300 ppm | 116 ppm | 37,824 ppm | 248 ppm | rehearsal; pending at ss_cold |
 | freq_low_mismatch: 3 samples at tt | 300 ppm | 71, 11, 103 ppm | | | rehearsal; met |
 | freq_high_mismatch: 3 samples at tt | 300 ppm | 26, 55, 101 ppm | | | rehearsal; met |
-| cp_mismatch: mean + 3 sigma of 30 samples, -40 / 125 C | 8% (stretch 3%) | 1.47 / 2.07% | 1.35 / 2.87% | 1.65 / 2.73% | rehearsal; met, stretch met |
+| cp_mismatch: mean + 3 sigma of 30 samples, extracted pump, -40 / 125 C | 8% (stretch 3%) | 1.24 / 1.92% | worst of both ends 2.67% (125 C) | worst of both ends below 2.67% | signoff sim of commit e6f6bf1; met, stretch met |
 | band_low, band_high: best code's margin, -40 / 125 C | 0% | low 60.1 / 27.6%, high 19.0 / 31.3% | low 9.0 / 28.5%, high -6.1 / 4.1% | low 53.8 / 19.5%, high 37.6 / 21.6% | band check; band_high pending at ss_cold |
 | supply_current: locked at 240 MHz, cycles 57 to 64 | 1,100 uA | 435.5 uA | | | rehearsal; met |
 | vco_start, -40 and 125 C | 0.35 V | 0 V | 0 V | 0 V | rehearsal; met (the ring runs on its floor current) |
 | idle_buffer_stability: least over four pump states and 0.35 to 0.75 V, -40 / 125 C | 60 deg | 82.6 / 72.8 deg | 87.5 / 77.4 deg | 77.6 / 68.3 deg | rehearsal; met |
-| preset_settled (project row) | 5 mV | 6.1 mV | 15.8 mV | 5.0 mV | rehearsal; pending |
-| preset_follower_stability (project row), -40 / 125 C | 60 deg | 89.5 / 91.3 deg | 89.8 / 91.4 deg | 89.8 / 91.6 deg | rehearsal; met |
-| pfd_reset_delay (project row), -40 / 125 C | 250 to 500 ps | 328 / 363 ps | 455 / 491 ps | 258 / 284 ps | rehearsal; met |
-| pfd_skew (project row), -40 / 125 C | 30 ps | 9.3 / 12.5 ps | 10.7 / 14.2 ps | 8.8 / 10.7 ps | rehearsal; met |
+| preset_settled (project row) | 5 mV | 0.55 mV | 0.88 mV | 0.56 mV | signoff sim of commit 0af8904; met |
+| preset_follower_stability (project row), -40 / 125 C | 60 deg | 69.0 / 69.0 deg | 71.8 / 71.6 deg | 64.2 / 64.0 deg | signoff sim of commit 0af8904; met |
+| pfd_reset_delay (project row), extracted, -40 / 125 C | 250 to 500 ps | 334.5 / 364.8 ps | 437.0 / 477.1 ps | 269.4 / 281.3 ps | signoff sim of commit 1d811b2; met |
+| pfd_skew (project row), extracted, -40 / 125 C | 30 ps | 12.1 / 15.3 ps | 15.6 / 19.7 ps | 10.8 / 13.3 ps | signoff sim of commit 1d811b2; met |
 | oneshot_width, oneshot_end (project rows), -40 / 125 C | 60 to 100 ns, end after 0 | 79.1 / 77.9 ns, 20.7 / 21.8 ns | 80.8 / 78.4 ns, 18.9 / 21.3 ns | 77.9 / 75.5 ns, 22.0 / 24.3 ns | rehearsal; met |
 
 The planted fault (the idle buffer's Miller capacitor a decade too small) was caught in
@@ -66,7 +65,7 @@ idle-step benches held at all ten crossed corners on the circuit of 156e527, and
 start-up, preset and preset-follower benches on this filter (signoff sim of commit
 1f3f8c7): vco_start 0 V and the follower 89.8 degrees or more at every crossing, while
 the preset missed 5 mV at eight of the ten (4.7 to 22.8 mV, worst at ss, 1.32 V, 125 C)
-as it does at the locked corners. The band bench has not been run at the crossed corners.
+as it does at the locked corners. The band bench ran at five of the ten crossed corners only on a V2I that was not kept (doc/failures.rst); on this V2I it has not been run there.
 
 ### Lock transients and their integration setting
 
@@ -81,7 +80,10 @@ run (`make test`, `.ci/run`) runs trapezoidal steps at reltol 5e-3 (about 31 poi
 VCO cycle), corners and mismatch seeds alike. No cheaper stable setting was found for
 the seeds: trapezoidal steps with xtrtol 3 or 7 stopped within 2 us in all five runs
 tried. A run that stops with "Timestep too small" at the fast setting is repeated once
-with gear at reltol 1e-3 and xtrtol 7, and the bench prints `fallback_setting = 1`.
+with gear at reltol 1e-3 and xtrtol 7, and the bench prints `fallback_setting = 1`. Such
+stops came back at fixed times while the logic's input bridge had one threshold at half
+supply; with a band from 0.4 to 0.6 of the supply, which d_cosim reads as no change, the
+two runs that used to stop ran through (doc/failures.rst).
 
 The fast setting reads the lock rows through its own numerical noise. Its 8-cycle error
 sits near 0.12 to 0.18% in the low range, and its 32-cycle frequency scatters by about
