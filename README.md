@@ -97,10 +97,13 @@ which puts the loop gain at the lock targets into the 0.7 to 1.2 window at tt, s
 and ff_hot (crossover 116 to 184 kHz, lock benches) with the zero where the plan put
 it. The high range at ss_cold stays below it, because the band is not reached there.
 
-Two circuit changes were built and not kept, with their runs in doc/failures.rst: a V2I
+Three circuit changes were built and not kept, with their runs in doc/failures.rst: a V2I
 whose amplifier holds its source at vctrl, which read 362 ppm at tt in the 32-cycle
-frequency at the fast setting, and a preset that locks the VCO's frequency to the
-reference during reset, which left C1 12.4 mV from its level at tt with that V2I.
+frequency at the fast setting; a preset that locks the VCO's frequency to the reference
+during reset, which left C1 12.4 mV from its level at tt with that V2I; and a V2I limit
+that falls as the chip warms, with larger trim steps, which met band_high at every corner
+and locked the high range at ss_cold (0.082%, 38.7 ppm) but raised the gain at tt, where
+lock_high read 0.1006% against its 0.1% row.
 
 ### Drawn blocks
 
