@@ -353,6 +353,10 @@ Trapezoidal steps stop a mismatch sample
    both ran through at the fast setting (signoff sim of commit eb2a8d8 with the band,
    schematic): lock_low at tt in 31 minutes (0.156%, 231 ppm) and lock_high at ss_cold
    in 50 minutes. Two runs do not show the stop gone for good, so the fallback stays.
+   In the whole run of .ci/run on a clean clone (commit 5c61de4) the third lock_low
+   sample at tt still stopped at 6.6 us, again with "cause unrecorded", and read
+   17.6 ppm at the fallback, so the band between the thresholds makes such stops rarer
+   but does not remove them.
 
 freq_low missed at ff_hot
    In the rehearsal run of .ci/run on a clean clone (commit 156e527, schematic, fast
@@ -444,6 +448,22 @@ The whole run did not finish in the CI time
    run; the output was within 0.03% of 240 MHz there and from cycle 53 on in a run of
    commit 1f3f8c7), and ``make test`` runs the drawn blocks' three short configurations
    beside the whole run. The lock transients themselves are not cheaper.
+
+Two met rows missed in a whole run
+   The whole run of .ci/run on a clean clone (commit 5c61de4, fast setting) read
+   lock_high at tt at 0.157% against the 0.1% row, which the rehearsal of commit 39aa764
+   had met at 0.062%, and freq_low at ff_hot at 485 ppm against 300 ppm (68 ppm in that
+   rehearsal), so the run ended SIGNOFF FAIL. The same run read the three tt mismatch
+   samples of lock_high at 0.202, 0.105 and 0.060%, and a signoff sim of commit ec660b4
+   read lock_low at ff_hot at 172 ppm, so at the fast setting both figures are draws from
+   spreads that straddle their rows. At ff_hot the low range starts 0.21 V above lock
+   from the replica preset (0.837 V at release, 0.626 V settled) and is still settling in
+   cycles 97 to 128, which is FC4. Between the rehearsal and this run the follower got
+   its bus driver, the PFD's reset path was resized, the loop took the merged extraction
+   of the PFD, pump and follower, and the logic's input bridge got its two thresholds;
+   which of these moved the draws was not isolated in the session. Not fixed: the rows
+   need lock transients at a setting whose own noise is well under the rows (the clean
+   setting), and a preset that lands near lock at every corner.
 
 Loop gain set by the filter
    With the planned filter the lock benches read a crossover of 230 kHz in the low range at

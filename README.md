@@ -28,37 +28,43 @@ instead of folding the modulator's noise into fractional spurs.
 ## Results
 
 Every figure below names its run and comes from the schematic (transistor level with
-estimated wire loads) unless it says extracted. "Rehearsal" is the `.ci/run` of commit
-39aa764 on a clean clone with an empty HOME on 2026-12-20 (108.6 minutes in all), whose
-only failure outside the pending list was the band bench's old 10-minute time-out. Since
-then the preset follower drives the bus through a second stage, the PFD's reset path was
-resized, the whole loop simulates the drawn PFD, pump and follower from their merged
-extraction, and the logic's input bridge reads between 0.4 and 0.6 of the supply; those
-rows name the `signoff sim` runs that read them. The lock rows were not rerun on exactly
-this circuit before this table was written; the whole run of `.ci/run` prints them.
+estimated wire loads), except those of the PFD, pump and idle follower, which the whole
+loop simulates from their merged extraction. "Whole run" is the `.ci/run` of commit
+5c61de4 on a clean clone with an empty HOME on 2026-12-21 (75 minutes in all). Its
+`signoff run` of `signoff/fracn.toml` ended SIGNOFF FAIL on two rows that an earlier whole
+run had met: lock_high_typical read 0.157% at tt (0.062% in the rehearsal of commit
+39aa764) and freq_low read 485 ppm at ff_hot (68 ppm there). Both are read through the
+fast integration setting's numerical noise (below), and ff_hot in the low range starts
+0.21 V above lock from the replica preset (FC4) and is still settling in the 32-cycle
+window. Every other failing item is on the pending list, and the drawn blocks' own
+configurations ended SIGNOFF PASS.
 
 | Row | Limit | tt | ss_cold | ff_hot | Source and status |
 |---|---|---|---|---|---|
-| lock_low, lock_low_typical: worst 8-cycle error from 24 us, 118 MHz | 0.1% | 0.175% | 0.181% | 0.121% | rehearsal, fast setting (tt after its gear fallback); pending |
-| lock_high, lock_high_typical: the same at 238 MHz | 0.1% | 0.062% | 4.60% | 0.180% | rehearsal, fast setting; met at tt; pending (ss_cold: band not reached; ff_hot) |
-| freq_low: reference cycles 97 to 128 | 300 ppm | 16.9 ppm | 271 ppm | 68 ppm | rehearsal; met |
-| freq_high | 300 ppm | 116 ppm | 37,824 ppm | 248 ppm | rehearsal; pending at ss_cold |
-| freq_low_mismatch: 3 samples at tt | 300 ppm | 71, 11, 103 ppm | | | rehearsal; met |
-| freq_high_mismatch: 3 samples at tt | 300 ppm | 26, 55, 101 ppm | | | rehearsal; met |
-| cp_mismatch: mean + 3 sigma of 30 samples, extracted pump, -40 / 125 C | 8% (stretch 3%) | 1.24 / 1.92% | worst of both ends 2.67% (125 C) | worst of both ends below 2.67% | signoff sim of commit e6f6bf1; met, stretch met |
-| band_low, band_high: best code's margin, -40 / 125 C | 0% | low 60.1 / 27.6%, high 19.0 / 31.3% | low 9.0 / 28.5%, high -6.1 / 4.1% | low 53.8 / 19.5%, high 37.6 / 21.6% | band check; band_high pending at ss_cold |
-| supply_current: locked at 240 MHz, cycles 57 to 64 | 1,100 uA | 435.5 uA | | | rehearsal; met |
-| vco_start, -40 and 125 C | 0.35 V | 0 V | 0 V | 0 V | rehearsal; met (the ring runs on its floor current) |
-| idle_buffer_stability: least over four pump states and 0.35 to 0.75 V, -40 / 125 C | 60 deg | 82.6 / 72.8 deg | 87.5 / 77.4 deg | 77.6 / 68.3 deg | rehearsal; met |
-| preset_settled (project row) | 5 mV | 0.55 mV | 0.88 mV | 0.56 mV | signoff sim of commit 0af8904; met |
-| preset_follower_stability (project row), -40 / 125 C | 60 deg | 69.0 / 69.0 deg | 71.8 / 71.6 deg | 64.2 / 64.0 deg | signoff sim of commit 0af8904; met |
-| pfd_reset_delay (project row), extracted, -40 / 125 C | 250 to 500 ps | 334.5 / 364.8 ps | 437.0 / 477.1 ps | 269.4 / 281.3 ps | signoff sim of commit 1d811b2; met |
-| pfd_skew (project row), extracted, -40 / 125 C | 30 ps | 12.1 / 15.3 ps | 15.6 / 19.7 ps | 10.8 / 13.3 ps | signoff sim of commit 1d811b2; met |
-| oneshot_width, oneshot_end (project rows), -40 / 125 C | 60 to 100 ns, end after 0 | 79.1 / 77.9 ns, 20.7 / 21.8 ns | 80.8 / 78.4 ns, 18.9 / 21.3 ns | 77.9 / 75.5 ns, 22.0 / 24.3 ns | rehearsal; met |
+| lock_low, lock_low_typical: worst 8-cycle error from 24 us, 118 MHz | 0.1% | 0.268% | 0.130% | 0.278% | whole run, fast setting; pending |
+| lock_high, lock_high_typical: the same at 238 MHz | 0.1% | 0.157% | 2.36% | 0.235% | whole run, fast setting; missed at tt (met before); pending at the corners |
+| freq_low: reference cycles 97 to 128 | 300 ppm | 57.9 ppm | 25.3 ppm | 485 ppm | whole run; missed at ff_hot (met before) |
+| freq_high | 300 ppm | 118 ppm | 18,247 ppm | 308 ppm | whole run; pending (ss_cold: band not reached) |
+| freq_low_mismatch: 3 samples at tt | 300 ppm | 208, 241, 17.6 ppm | | | whole run (the third after its gear fallback); met |
+| freq_high_mismatch: 3 samples at tt | 300 ppm | 124, 54.1, 61.3 ppm | | | whole run; met |
+| cp_mismatch: mean + 3 sigma of 30 samples, extracted pump | 8% (stretch 3%) | | worst 2.82% (125 C) | | whole run, every corner and both ends; met, stretch met |
+| band_low, band_high: best code's margin, -40 / 125 C | 0% | low 60.1 / 27.6%, high 19.0 / 31.3% | low 9.0 / 28.5%, high -6.1 / 4.1% | low 53.8 / 19.5%, high 37.6 / 21.6% | whole run; band_high pending at ss_cold |
+| supply_current: locked at 240 MHz, cycles 57 to 64 | 1,100 uA | 436.6 uA | | | whole run; met |
+| vco_start, -40 and 125 C | 0.35 V | 0 V | 0 V | 0 V | whole run; met (the ring runs on its floor current) |
+| idle_buffer_stability, extracted follower: least over four pump states and 0.35 to 0.75 V, -40 / 125 C | 60 deg | 81.1 / 71.3 deg | 86.2 / 75.9 deg | 76.1 / 66.8 deg | whole run; met |
+| preset_settled (project row) | 5 mV | 0.55 mV | 0.88 mV | 0.56 mV | whole run; met |
+| preset_follower_stability (project row), -40 / 125 C | 60 deg | 69.0 / 69.0 deg | 71.8 / 71.6 deg | 64.2 / 64.0 deg | whole run; met |
+| pfd_reset_delay (project row), extracted, -40 / 125 C | 250 to 500 ps | 334.4 / 364.8 ps | 437.0 / 477.1 ps | 269.4 / 281.3 ps | whole run; met |
+| pfd_skew (project row), extracted, -40 / 125 C | 30 ps | 11.8 / 15.3 ps | 15.6 / 19.7 ps | 10.8 / 13.3 ps | whole run; met |
+| oneshot_width, oneshot_end (project rows), -40 / 125 C | 60 to 100 ns, end after 0 | 79.1 / 77.9 ns, end 18.9 ns or later at every corner | 80.8 / 78.4 ns | 77.9 / 75.5 ns | whole run; met |
 
-The planted fault (the idle buffer's Miller capacitor a decade too small) was caught in
-the rehearsal. The rows of the phase margin, the spurs, the model's agreement, the
-logic's bench and the flow have no bench yet (pending).
+The three tt mismatch samples of lock_high read the 8-cycle error at 0.202, 0.105 and
+0.060%, so at the fast setting the tt reading of lock_high_typical is one draw from a
+spread that straddles the row. The third lock_low sample stopped with "Timestep too small"
+at 6.6 us at the fast setting and ran again at the gear fallback. The planted fault (the
+idle buffer's Miller capacitor a decade too small, now in the schematic and the drawing)
+was caught. The rows of the phase margin, the spurs, the model's agreement, the logic's
+bench and the flow have no bench yet (pending).
 
 Crossed corners (`make crossed`, outside CI): the PFD, one-shot, idle follower, pump and
 idle-step benches held at all ten crossed corners on the circuit of 156e527, and the
@@ -83,14 +89,15 @@ tried. A run that stops with "Timestep too small" at the fast setting is repeate
 with gear at reltol 1e-3 and xtrtol 7, and the bench prints `fallback_setting = 1`. Such
 stops came back at fixed times while the logic's input bridge had one threshold at half
 supply; with a band from 0.4 to 0.6 of the supply, which d_cosim reads as no change, the
-two runs that used to stop ran through (doc/failures.rst).
+two runs that used to stop ran through, but a lock_low mismatch sample of the whole run
+still stopped at 6.6 us (doc/failures.rst).
 
 The fast setting reads the lock rows through its own numerical noise. Its 8-cycle error
-sits near 0.12 to 0.18% in the low range, and its 32-cycle frequency scatters by about
-160 ppm rms from run to run, where gear runs of the same circuit read 14 ppm and 0.083%
-(lock_low at ff_hot) and 5.4 ppm and 0.039% (lock_high at tt). A frequency row met in one
-whole run can therefore miss in the next without a change to the loop; doc/failures.rst
-keeps the runs.
+sits near 0.12 to 0.28% in the low range and 0.06 to 0.24% in the high range, and its
+32-cycle frequency scatters by about 160 ppm rms from run to run, where gear runs of the same circuit read 14 ppm and 0.083%
+(lock_low at ff_hot) and 5.4 ppm and 0.039% (lock_high at tt). A row met in one whole
+run can therefore miss in the next, as lock_high_typical and freq_low did in the whole run
+above; doc/failures.rst keeps the runs.
 
 The loop filter's R1 (3.84 kohm) and C1 (777 pF) are 0.8 and 1.25 times the plan's,
 which puts the loop gain at the lock targets into the 0.7 to 1.2 window at tt, ss_cold
@@ -168,29 +175,28 @@ prints.
 ## CPU time
 
 Each run is one ngspice thread (a command bench's chain of them). `doc/cputable.py` over
-the rehearsal's run folders (commit 39aa764, 8 cores, the band runs cut at their 10-minute
-time-out):
+the whole run's folders (commit 5c61de4, 8 cores):
 
 | Bench | Runs | Each run (min) | Total (CPU min) |
 |---|---|---|---|
-| band | 6 | 4.1 to 9.9 | 53.0 |
-| cp | 180 | 0.0 to 0.2 | 14.6 |
-| idd | 1 | 29.1 | 29.1 |
-| idle_buf | 6 | 0.1 to 0.6 | 1.3 |
-| lock_high | 6 | 55.6 to 84.3 | 369.7 |
-| lock_low | 6 | 33.5 to 77.8 | 249.7 |
-| oneshot | 6 | 0.3 | 1.9 |
-| pfd | 6 | 0.2 | 1.3 |
-| preset | 3 | 0.0 to 0.9 | 1.0 |
-| preset_buf | 6 | 0.0 to 0.1 | 0.3 |
-| vco_start | 6 | 0.3 to 0.5 | 2.1 |
-| idle_buf under fault idlebuf_small_miller_cap | 6 | 0.1 to 0.5 | 1.1 |
-| all | 238 | | 725.1 |
+| band | 6 | 7.0 to 11.3 | 52.0 |
+| cp | 180 | 0.0 to 0.3 | 15.4 |
+| idd | 1 | 21.3 | 21.3 |
+| idle_buf | 6 | 0.1 to 0.3 | 0.8 |
+| lock_high | 6 | 44.3 to 48.2 | 276.3 |
+| lock_low | 6 | 24.2 to 46.7 | 171.1 |
+| oneshot | 6 | 0.2 to 0.3 | 1.3 |
+| pfd | 6 | 0.1 | 0.8 |
+| preset | 3 | 0.0 to 0.7 | 0.8 |
+| preset_buf | 6 | 0.0 | 0.2 |
+| vco_start | 6 | 0.1 to 0.3 | 1.3 |
+| idle_buf under fault idlebuf_small_miller_cap | 6 | 0.1 to 0.4 | 0.9 |
+| all | 238 | | 542.3 |
 
-The longest lock runs are the two that stopped with "Timestep too small" and were
-repeated at the gear fallback (lock_low at tt, 77.8 minutes; lock_high at ss_cold,
-84.3). signoff takes the runs in the order of the limits' rows, so the three lock_high
-seeds start when the first lock_low runs end (about 33 minutes in) and the supply-current
-run starts after the band runs; the whole `signoff run` took about 107 minutes of the
-rehearsal's 108.6. A complete band run takes about 11 minutes, so the next whole run is
-expected a few minutes longer. `.ci/run` prints this table for the run it makes.
+The longest lock_low run (46.7 minutes) is the mismatch sample that stopped at 6.6 us
+and ran again at the gear fallback. The whole `signoff run` took 74 minutes of the 75,
+against 107 of 108.6 in the rehearsal of commit 39aa764 (725 CPU minutes): no corner fell
+back this time, the curve deck reads a slow level twice instead of over 800 ns at 50 ps,
+and each lock transient took about a quarter less time (lock_high 44 to 48 minutes
+against 56 to 60). Which of the changes since that rehearsal made the lock transients
+faster was not isolated. `.ci/run` prints this table for the run it makes.
