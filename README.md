@@ -66,12 +66,14 @@ idle buffer's Miller capacitor a decade too small, now in the schematic and the 
 was caught. The rows of the phase margin, the spurs, the model's agreement, the logic's
 bench and the flow have no bench yet (pending).
 
-Crossed corners (`make crossed`, outside CI): the PFD, one-shot, idle follower, pump and
-idle-step benches held at all ten crossed corners on the circuit of 156e527, and the
-start-up, preset and preset-follower benches on this filter (signoff sim of commit
-1f3f8c7): vco_start 0 V and the follower 89.8 degrees or more at every crossing, while
-the preset missed 5 mV at eight of the ten (4.7 to 22.8 mV, worst at ss, 1.32 V, 125 C)
-as it does at the locked corners. The band bench ran at five of the ten crossed corners only on a V2I that was not kept (doc/failures.rst); on this V2I it has not been run there.
+Crossed corners (`make crossed`, outside CI): the one-shot, idle follower, pump and
+idle-step benches held at all ten crossed corners on the circuit of 156e527, and
+vco_start read 0 V at every crossing (signoff sim of commit 1f3f8c7). With the follower's
+bus driver the preset settles within 0.49 to 0.60 mV and the follower keeps 64.8 degrees
+or more at all ten (signoff sim of commit 0af8904), and the resized PFD reads a reset
+delay of 304.9 to 421.2 ps with 13.2 ps of skew or less there on its schematic (signoff
+sim of commit 1d811b2). The band bench ran at five of the ten crossings only on a V2I
+that was not kept (doc/failures.rst); on this V2I it has not been run there.
 
 ### Lock transients and their integration setting
 
