@@ -461,7 +461,12 @@ Two met rows missed in a whole run
    cycles 97 to 128, which is FC4. Between the rehearsal and this run the follower got
    its bus driver, the PFD's reset path was resized, the loop took the merged extraction
    of the PFD, pump and follower, and the logic's input bridge got its two thresholds;
-   which of these moved the draws was not isolated in the session. Not fixed: the rows
+   Two signoff sims of commit 5c61de4 with one change each, at the fast setting: with the
+   bridge back at one threshold at half supply, lock_high at tt read 0.0665% and 94 ppm
+   and lock_low at ff_hot 0.182% and 226 ppm; with the PFD, pump and follower back on
+   their schematics, 0.0966% and 102 ppm, and 0.187% and 173 ppm. Both changes moved the
+   readings into the rows, but by amounts like the spread of the seeds, so neither is
+   shown to be the cause. Not fixed: the rows
    need lock transients at a setting whose own noise is well under the rows (the clean
    setting), and a preset that lands near lock at every corner.
 
