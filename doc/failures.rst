@@ -464,8 +464,9 @@ Two met rows missed in a whole run
    Two signoff sims of commit 5c61de4 with one change each, at the fast setting: with the
    bridge back at one threshold at half supply, lock_high at tt read 0.0665% and 94 ppm
    and lock_low at ff_hot 0.182% and 226 ppm; with the PFD, pump and follower back on
-   their schematics, 0.0966% and 102 ppm, and 0.187% and 173 ppm. Both changes moved the
-   readings into the rows, but by amounts like the spread of the seeds, so neither is
+   their schematics, 0.0966% and 102 ppm, and 0.187% and 173 ppm. Both changes took
+   lock_high at tt under 0.1% and freq_low at ff_hot under 300 ppm, but by amounts like
+   the spread of the seeds, so neither is
    shown to be the cause. Not fixed: the rows
    need lock transients at a setting whose own noise is well under the rows (the clean
    setting), and a preset that lands near lock at every corner.
