@@ -37,7 +37,7 @@ cw_xs xs vssa 3f ; estimate
 
 * preset replica, the input device scaled by the trim code
 xpb ib_v2i ib_v2i vdda vdda sg13_lv_pmos w=4u l=2u ng=1 as=1.2p ad=1.2p ps=8.6u pd=8.6u ; takes the 10 uA reference
-xpr vpre ib_v2i vdda vdda sg13_lv_pmos w=3.53u l=2u ng=1 as=1.06p ad=1.06p ps=7.66u pd=7.66u ; 8.8 uA, less the corner sink below
+xpr vpre ib_v2i vdda vdda sg13_lv_pmos w=3.9u l=2u ng=1 as=1.17p ad=1.17p ps=8.4u pd=8.4u ; 9.75 uA, less the corner sink below
 xra vpre vpre ra vssa sg13_lv_nmos w=3u l=10u ng=1 as=0.9p ad=0.9p ps=6.6u pd=6.6u ; same as the input
 xrra ra vssa vssa rppd w=0.5u l=60u ; same as Rs
 xroa vdda ra vssa rppd w=0.5u l=800u ; same offset as the input
@@ -55,7 +55,7 @@ cw_vpre vpre vssa 5f ; estimate
 
 * corner sink on the replica
 * The ring and the output mirror give more frequency per microampere where thresholds are
-* low, so a share set by a diode's Vgs over Rt is taken off xpr: almost none at ss and cold,
+* low, so a share set by a diode's Vgs over Rt is taken off xpr: least at ss and cold,
 * most at ff and hot.
 xpt th ib_v2i vdda vdda sg13_lv_pmos w=0.59u l=2u ng=1 as=0.18p ad=0.18p ps=1.78u pd=1.78u ; 1.5 uA into the sensing diode
 xnt th th vssa vssa sg13_lv_nmos w=2u l=1u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u ; sensing diode, weak inversion at 1 uA or less
@@ -64,8 +64,8 @@ xrv vdda th vssa rppd w=0.5u l=1800u ; about 0.9 Mohm, a supply share that lower
 xns vpre th vssa vssa sg13_lv_nmos w=4.9u l=1u ng=1 as=1.47p ad=1.47p ps=10.4u pd=10.4u ; 2.45 times the diode, 1 um like the output mirror so it shares its drain-voltage gain
 cw_th th vssa 3f ; estimate
 
-* range step
-xpq rq ib_v2i vdda vdda sg13_lv_pmos w=0.3u l=2u ng=1 as=0.09p ad=0.09p ps=1.2u pd=1.2u ; 0.75 uA, the high range lands about 10% lower at the same replica current
-xsq rq range vpre vssa sg13_lv_nmos w=1u l=0.13u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u ; on in the high range
-cw_rq rq vssa 2f ; estimate
+* range step, the low range lands about 10% higher at the same replica current
+xsq sq range vdda vdda sg13_lv_pmos w=1u l=0.13u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u ; on in the low range, full gate drive at every corner
+xpq th ib_v2i sq vdda sg13_lv_pmos w=0.3u l=5.2u ng=1 as=0.09p ad=0.09p ps=1.2u pd=1.2u ; 0.29 uA more into the diode, 0.7 uA more sink
+cw_sq sq vssa 2f ; estimate
 .ends v2i
