@@ -11,8 +11,8 @@ lock: all
 	signoff sim signoff/fracn.toml lock_low --corner tt --samples 0
 	signoff sim signoff/fracn.toml lock_high --corner tt --samples 0
 
-# The whole run takes the lock benches' fast integration setting, because the clean one
-# cannot fit its 13 lock transients into the CI time (see the README).
+# The whole run takes the lock benches' whole-run integration settings (benches/lock.py),
+# because the clean one cannot fit its 13 lock transients into the CI time.
 # The drawn blocks' three short runs go beside the whole run, into logs that are printed
 # after it, and either failing fails the target.
 DRAWN_CONFIGS := cp pfd idlebuf
@@ -20,7 +20,7 @@ test: all
 	python3 -m pytest -q tests
 	rm -f build/drawn.failed
 	{ for c in $(DRAWN_CONFIGS); do signoff run signoff/$$c.toml > build/$$c.signoff.log 2>&1 || echo $$c >> build/drawn.failed; done; } & \
-	FRACN_LOCK_SETTING=fast signoff run signoff/fracn.toml; fracn=$$?; wait; \
+	FRACN_LOCK_SETTING=whole signoff run signoff/fracn.toml; fracn=$$?; wait; \
 	for c in $(DRAWN_CONFIGS); do cat build/$$c.signoff.log; done; \
 	if [ -e build/drawn.failed ]; then echo "failed: $$(cat build/drawn.failed)"; exit 1; fi; \
 	exit $$fracn

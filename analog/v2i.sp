@@ -64,7 +64,7 @@ xrv vdda th vssa rppd w=0.5u l=1800u ; about 0.9 Mohm, a supply share that lower
 xns vpre th vssa vssa sg13_lv_nmos w=4.9u l=1u ng=1 as=1.47p ad=1.47p ps=10.4u pd=10.4u ; 2.45 times the diode, 1 um like the output mirror so it shares its drain-voltage gain
 cw_th th vssa 3f ; estimate
 
-* range step, the low range lands about 10% higher at the same replica current
+* range step: more sink in the low range, which would otherwise land about 10% higher
 xsq sq range vdda vdda sg13_lv_pmos w=1u l=0.13u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u ; on in the low range, full gate drive at every corner
 xpq th ib_v2i sq vdda sg13_lv_pmos w=0.3u l=5.2u ng=1 as=0.09p ad=0.09p ps=1.2u pd=1.2u ; 0.29 uA more into the diode, 0.7 uA more sink
 cw_sq sq vssa 2f ; estimate

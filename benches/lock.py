@@ -24,15 +24,35 @@ CASES = {
     "idd": dict(range_bit=1, n_int=60, frac=0, stop=lock.IDD_SPAN[1] + 0.05e-6, band=(120e6, 240e6)),
 }
 
-# Integration. On lock_low at tt no setting cheaper than gear at reltol 2e-4 with xtrtol 7
-# agreed with it within 50 ppm and 1 mV (doc/failures.rst), so that reference is the clean
-# setting. A whole run cannot hold its 13 lock transients at that cost within the CI time,
-# so it asks for the fast one, which reads the 8-cycle error pessimistically
-# (FRACN_LOCK_SETTING=fast, set by make test).
-SETTINGS = {
-    "clean": dict(method="gear", reltol=2e-4, xtrtol=7),
-    "fast": dict(method="trap", reltol=5e-3, xtrtol=1),
-}
+# Integration. The reference is gear at reltol 2e-4 with xtrtol 7 (make lock). A whole run
+# cannot hold its 13 lock transients at that cost, so it asks for FRACN_LOCK_SETTING=whole
+# (make test). Trapezoidal steps at reltol 2e-3 read lock_low at tt 70 ppm from the
+# reference's 8-cycle error, and lock_high at tt at 0.032%, where reltol 5e-3 read 0.06 to
+# 0.20% (doc/failures.rst). Every lock_low run and lock_high at tt take 2e-3. The other
+# lock_high runs and the supply-current run stay at 5e-3 to fit the CI time: lock_high's
+# 8-cycle row is open at its other corners, its samples feed only the 32-cycle rows, and
+# the supply current does not depend on the VCO's phase.
+REFERENCE = dict(method="gear", reltol=2e-4, xtrtol=7)
+TRAP_2E3 = dict(method="trap", reltol=2e-3, xtrtol=1)
+TRAP_5E3 = dict(method="trap", reltol=5e-3, xtrtol=1)
+
+
+def whole_run_setting(mode, corner, seed):
+    """Integration setting of one lock run in the whole run."""
+    if mode == "low":
+        return TRAP_2E3
+    if mode == "high" and corner == "tt" and not seed:
+        return TRAP_2E3
+    return TRAP_5E3
+
+
+def setting_for(name, mode, env):
+    if name == "clean":
+        return REFERENCE
+    if name == "whole":
+        return whole_run_setting(mode, env["SIGNOFF_CORNER"], env.get("SIGNOFF_SEED", ""))
+    raise SystemExit(f"FRACN_LOCK_SETTING must be clean or whole, not {name!r}")
+
 
 # Trapezoidal steps can stop with "Timestep too small" (a mismatch sample of lock_low did at
 # 20 us). Such a run is repeated once with gear at reltol 1e-3 and xtrtol 7, which read the
@@ -98,10 +118,10 @@ def main():
 
     shutil.copy(ROOT / "benches" / "lock.sp", workdir / "lock.sp")
     name = env.get("FRACN_LOCK_SETTING", "clean")
-    if name not in SETTINGS:
-        raise SystemExit(f"FRACN_LOCK_SETTING must be one of {', '.join(SETTINGS)}, not {name!r}")
-    print(f"clean_setting = {int(name == 'clean')}")
-    write_params(workdir / "lock.params", case, code, env, SETTINGS[name])
+    setting = setting_for(name, mode, env)
+    print(f"clean_setting = {int(setting == REFERENCE)}")
+    print(f"trap_reltol = {setting['reltol'] if setting['method'] == 'trap' else 0:g}")
+    write_params(workdir / "lock.params", case, code, env, setting)
     wall = time.time()
     fallback = 0
     try:
