@@ -218,9 +218,10 @@ Each case it found is below with what was done about it.
      - The cause is corrected in doc/failures.rst. The lock deck is a plain deck whose
        setting is chosen against the reference (gear 2e-4, ``xtrtol=7``): no cheaper
        setting agreed within 50 ppm and 1 mV, so the reference is the clean setting of
-       ``make lock``. It does not fit the CI time (84 minutes for lock_low under load),
-       so the whole run keeps the fast setting and lock_low_typical stays pending with
-       three recorded attempts. The supply-current bench locks at 240 MHz and reads
+       ``make lock``. It does not fit the CI time (67 to 84 minutes for lock_low), so
+       the whole run takes trapezoidal steps at reltol 2e-3 for every lock_low run and
+       for lock_high at tt (0.0864% against the reference's 0.0794% on lock_low at tt),
+       and reltol 5e-3 for the other lock_high runs and the supply current. The supply-current bench locks at 240 MHz and reads
        cycles 57 to 64 (to 16.3 us, against 32.25 us before), failing unless the output is within 0.1% there.
      - The four lock_low runs of doc/failures.rst; lock and idd benches in the whole run.
    * - FC2
@@ -251,11 +252,13 @@ Each case it found is below with what was done about it.
      - The replica preset fixed a current, so the loop started 14% below lock at
        ss_cold and 54% above at ff_hot.
      - Blocks lock rows at corners
-     - Not fixed. A frequency-locked preset (f_vco C_vco = f_ref C_ref during reset,
-       about 7% above the band top) met 0 to 15% at tt but left C1 12.4 mV from its
-       level with the reworked V2I, and a slower higher-gain follower broke the lock
-       (doc/failures.rst). The preset stays on the V2I replica, with its follower split
-       out for the loop-break bench, and no preset_freq row stands yet.
+     - Partly fixed. The V2I's preset replica takes a share set by a diode's Vgs over a
+       kit resistor off its pull-up, more in the low range, so the preset lands at
+       +16.2%, -2.9% and +0.9% of the low range's lock frequency at tt, ss_cold and
+       ff_hot and +14.6% and +7.0% in the high range at tt and ff_hot (curve deck at
+       vpre, schematic). It stays below lock at ss_cold and at ff_hot with slow
+       passives (-8.1%), and no preset_freq row stands yet. A frequency-locked preset
+       was built first and not kept (doc/failures.rst).
      - preset bench at every corner; lock benches print the control voltage at release.
    * - FC5
      - The PFD's reset delay ran 234 to 525 ps with 59 ps of skew, and the one-shot 61.9

@@ -184,6 +184,30 @@ The replica preset misses the target at the corners
    first capacitor ratio put both ranges 15% high because the switches and wiring add to
    C_vco; a 0.34 pF integrator overshot to 362 MHz at ff_hot.
 
+Preset replica that tracks the corners
+   The fixed replica current left the preset at +20.3%, -17.1% and +49.8% of the low
+   range's lock frequency at tt, ss_cold and ff_hot, and +8.4% and +36.3% in the high
+   range at tt and ff_hot (a curve deck held at vpre, code from the band search,
+   schematic). Two effects add up. The ring's frequency per current moves (9.74 MHz/uA
+   at tt, 8.05 at ss, 1.08 V, -40 C and 10.70 at ff, 1.32 V, 125 C with 13 uA forced),
+   and the V2I's output mirror gives 2.2 to 2.9 times its input instead of 2, because its
+   sum node sits at 0.13 to 0.36 V while the output drain sits near 0.7 V. Fix: a sink
+   set by an NMOS diode's Vgs over a kit resistor takes a corner-dependent share off the
+   replica's pull-up (least at ss and cold, most at ff and hot), and a PMOS-switched
+   finger adds to it in the low range. Five transistors and two resistors, 5.7 to
+   7.2 uA. The preset now lands at +16.2%, -2.9% and +0.9% in the low range and +14.6%,
+   -7.3% and +7.0% in the high range at tt, ss_cold and ff_hot, where 238 MHz lies
+   above the band top at ss_cold (band_high), and within -8.1% to +20.8% at the ten
+   crossed corners (same deck). preset_settled reads 0.52, 1.74 and 0.37 mV and the
+   follower keeps 64.0 degrees or more (signoff sim, schematic).
+
+   A first range step switched an NMOS on vpre, which cannot conduct at ss and cold
+   with vpre at 0.70 to 0.88 V and 1.08 V on its gate (DC runs at ss_cold), so it moved
+   to the sensing diode's side. Open: the low range at ff_hot with slow passives
+   (ff_hot_pslow) lands at -8.1%, because the slow resistors raise the lock vctrl more
+   than vpre, and a linear threshold sink cannot give the 1.68 and 0.73 times the tt
+   current that ss_cold and ff_hot ask. No mismatch samples were run on the sink.
+
 Output duty cycle 60 to 69%
    The three-times sink makes the ring fall faster than it rises. Fix: a lower threshold
    in the first inverter of outbuf and clkbuf, giving 50 to 57% at tt from 36 to 304 MHz
@@ -470,6 +494,51 @@ Two met rows missed in a whole run
    shown to be the cause. Not fixed: the rows
    need lock transients at a setting whose own noise is well under the rows (the clean
    setting), and a preset that lands near lock at every corner.
+
+Lock deck integration chosen again on the current circuit
+   The fast setting's draws failed two met rows (note above), so the lock decks' setting
+   was chosen again on lock_low at tt against the reference (signoff sim of the circuit
+   of commit 5c61de4 with the merged extraction, six lock runs side by side on the 8
+   cores):
+
+   ======================  ==========  ==========  =========  ==========  ===========
+   Setting                 8-cycle     settled     32-cycle   time        wall time
+                           error       vctrl       error      points
+   ======================  ==========  ==========  =========  ==========  ===========
+   gear 2e-4, xtrtol 7     0.0794%     570.12 mV   13.8 ppm   465,380     67 min
+   (reference)
+   trap 1e-3, trtol 1      0.0669%     570.00 mV   40.7 ppm   351,252     52 min
+   trap 2e-3, trtol 1      0.0864%     573.14 mV   72.6 ppm   248,607     44 min
+   ======================  ==========  ==========  =========  ==========  ===========
+
+   Over the 27 windows from 24 us the trap 1e-3 run follows the reference within 79 ppm
+   rms (133 ppm at most), and the 2e-3 run within 286 ppm rms (590 ppm at most), so
+   neither meets the 50 ppm criterion on the worst window, and the 2e-3 run also misses
+   the 1 mV one. The same 2e-3 setting read lock_high at tt at 0.0317% and 39.8 ppm in
+   71.5 minutes (451,373 points), against 0.06 to 0.20% for the fast setting in nine
+   runs, and lock_low at ff_hot at 0.0561% and 146 ppm, locked at 20.75 us. A gear
+   2e-3 run and two runs at trap 3e-3 were stopped unfinished for time.
+
+   Fix, within the CI time: the whole run takes trapezoidal steps at reltol 2e-3 for
+   every lock_low run (corners and mismatch samples) and for lock_high at tt, whose row
+   is lock_high_typical. lock_high at ss_cold and ff_hot, its three mismatch samples and
+   the supply-current run stay at reltol 5e-3, because all of them at 2e-3 would need
+   about 800 CPU minutes: the 8-cycle row of lock_high is open at those corners, and the
+   high range's 32-cycle readings at 5e-3 were 26 to 124 ppm over the six samples read so
+   far, against 300 ppm. The seeds' setting is not shown within 20 ppm of a clean run,
+   which the reference would need 135 minutes for in the high range. This is a fourth
+   attempt at a clean setting that fits: the 8-cycle reading at reltol 2e-3 differs from
+   the reference by 70 ppm at tt, so the low rows it meets are read through a smaller
+   but not negligible numerical error.
+
+   With the corner-tracking preset replica (note "Preset replica that tracks the
+   corners") and this setting, lock_low read 0.0818%, 0.122% and 0.106% in the 8-cycle
+   row and 29.8, 65.7 and 7.5 ppm in the 32-cycle row at tt, ss_cold and ff_hot, with
+   the preset 40, -8 and 5 mV from the settled vctrl (signoff sim of commit f0990dd,
+   54, 51 and 49 minutes with eight simulations on the machine). freq_low at ff_hot, which
+   read 146 to 485 ppm while the loop started 0.21 V above lock, now reads 7.5 ppm.
+   lock_low_typical is met at tt; the 8-cycle row at ss_cold and ff_hot stays open. The
+   supply-current run read 443.1 uA with the output 0.035% from 240 MHz (24 minutes).
 
 Loop gain set by the filter
    With the planned filter the lock benches read a crossover of 230 kHz in the low range at

@@ -69,37 +69,38 @@ bench and the flow have no bench yet (pending).
 Crossed corners (`make crossed`, outside CI): the one-shot, idle follower, pump and
 idle-step benches held at all ten crossed corners on the circuit of 156e527, and
 vco_start read 0 V at every crossing (signoff sim of commit 1f3f8c7). With the follower's
-bus driver the preset settles within 0.49 to 0.60 mV and the follower keeps 64.8 degrees
-or more at all ten (signoff sim of commit 0af8904), and the resized PFD reads a reset
+bus driver and the corner-tracking replica the preset settles within 0.39 to 1.34 mV and
+the follower keeps 64.8 degrees or more at all ten (signoff sim of the circuit of
+commit f0990dd), and the resized PFD reads a reset
 delay of 304.9 to 421.2 ps with 13.2 ps of skew or less there on its schematic (signoff
-sim of commit 1d811b2). The band bench ran at five of the ten crossings only on a V2I
-that was not kept (doc/failures.rst); on this V2I it has not been run there.
+sim of commit 1d811b2). On this V2I the band bench met both bands at all ten
+crossings, with low-band margins of 13.2 to 57.6% and high-band margins of 0.88%
+(ss_cold_pfast) to 32.2% (signoff sim of commit 9d92bd3, whose V2I differs from this one
+only in the preset replica, which the band bench does not use). The preset lands within
+-8.1% (ff_hot_pslow, low range) to +20.8% of lock there (curve deck at vpre, schematic).
 
 ### Lock transients and their integration setting
 
 ngspice lowers trtol to 1 for the whole circuit as soon as it holds an XSPICE device, so
-the lock decks need about 90 time points a VCO cycle at gear. On lock_low at tt no
-setting cheaper than the reference solution (gear at reltol 2e-4 with `xtrtol=7`) agreed
-with it within 50 ppm on the worst 8-cycle error and 1 mV on the settled control voltage
-(four runs, in doc/failures.rst). The reference read 0.0897% there, inside the 0.1% row,
-but took 84 minutes for lock_low, so the 13 lock transients of a whole run cannot fit
-the CI time at that setting. `make lock` therefore runs the clean setting, and the whole
-run (`make test`, `.ci/run`) runs trapezoidal steps at reltol 5e-3 (about 31 points a
-VCO cycle), corners and mismatch seeds alike. No cheaper stable setting was found for
-the seeds: trapezoidal steps with xtrtol 3 or 7 stopped within 2 us in all five runs
-tried. A run that stops with "Timestep too small" at the fast setting is repeated once
-with gear at reltol 1e-3 and xtrtol 7, and the bench prints `fallback_setting = 1`. Such
-stops came back at fixed times while the logic's input bridge had one threshold at half
-supply; with a band from 0.4 to 0.6 of the supply, which d_cosim reads as no change, the
-two runs that used to stop ran through, but a lock_low mismatch sample of the whole run
-still stopped at 6.6 us (doc/failures.rst).
+the lock decks need 50 to 120 time points a VCO cycle. The reference solution is gear at
+reltol 2e-4 with `xtrtol=7`, which `make lock` runs. On the current circuit it read
+lock_low at tt at 0.0794% and 13.8 ppm in 67 minutes (signoff sim, schematic with the
+merged extraction), and lock_high would take about twice that, so the 13 lock
+transients of a whole run cannot fit the CI time at that setting.
 
-The fast setting reads the lock rows through its own numerical noise. Its 8-cycle error
-sits near 0.12 to 0.28% in the low range and 0.06 to 0.24% in the high range, and its
-32-cycle frequency scatters by about 160 ppm rms from run to run, where gear runs of the same circuit read 14 ppm and 0.083%
-(lock_low at ff_hot) and 5.4 ppm and 0.039% (lock_high at tt). A row met in one whole
-run can therefore miss in the next, as lock_high_typical and freq_low did in the whole run
-above; doc/failures.rst keeps the runs.
+The whole run (`make test`, `.ci/run`) therefore takes trapezoidal steps at reltol 2e-3
+for every lock_low run and for lock_high at tt, and at reltol 5e-3 for lock_high at
+ss_cold and ff_hot, its three mismatch samples and the supply-current run
+(`benches/lock.py`, `FRACN_LOCK_SETTING=whole`). At 2e-3 lock_low at tt read 0.0864%,
+72.6 ppm and a settled vctrl 3 mV from the reference's, and lock_high at tt read 0.0317%
+and 39.8 ppm, where nine runs at 5e-3 read 0.06 to 0.20%. The 2e-3 setting misses the
+50 ppm and 1 mV agreement that a clean setting needs, and trapezoidal steps at 1e-3,
+which kept the settled vctrl within 0.12 mV, still read the worst 8-cycle window 125 ppm
+from the reference (doc/failures.rst). At 5e-3 the 32-cycle frequency scatters by about
+160 ppm rms from run to run in the low range, so the low range's rows no longer run
+there; the high range's six samples at 5e-3 read 26 to 124 ppm, but no clean run shows
+that setting within 20 ppm. A run that stops with "Timestep too small" is repeated once
+with gear at reltol 1e-3 and xtrtol 7, and the bench prints `fallback_setting = 1`.
 
 The loop filter's R1 (3.84 kohm) and C1 (777 pF) are 0.8 and 1.25 times the plan's,
 which puts the loop gain at the lock targets into the 0.7 to 1.2 window at tt, ss_cold
@@ -146,7 +147,7 @@ Two commands do everything, from a fresh clone:
 
 | Command | What it does |
 |---|---|
-| `make lock` | The main job: builds the logic and the drawn blocks, and locks both ranges from power-up at the typical corner with the clean integration setting (`signoff sim` of lock_low and lock_high at tt, no mismatch samples). About half an hour and an hour on an idle machine. |
+| `make lock` | The main job: builds the logic and the drawn blocks, and locks both ranges from power-up at the typical corner with the clean integration setting (`signoff sim` of lock_low and lock_high at tt, no mismatch samples). About one and two hours. |
 | `make test` | Builds everything, runs the Python tests of the measurements and the logic, then `signoff run` on `signoff/fracn.toml` over every corner, mismatch sample and planted fault, with the three drawn blocks' configurations run beside it and their logs printed after it. |
 
 `.ci/run` installs what these need (Debian and PyPI packages) and runs `make test`.
