@@ -28,10 +28,11 @@ CASES = {
 # cannot hold its 13 lock transients at that cost, so it asks for FRACN_LOCK_SETTING=whole
 # (make test). Trapezoidal steps at reltol 2e-3 read lock_low at tt 70 ppm from the
 # reference's 8-cycle error, and lock_high at tt at 0.032%, where reltol 5e-3 read 0.06 to
-# 0.20% (doc/failures.rst). Every lock_low run and lock_high at tt take 2e-3. The other
-# lock_high runs and the supply-current run stay at 5e-3 to fit the CI time: lock_high's
-# 8-cycle row is open at its other corners, its samples feed only the 32-cycle rows, and
-# the supply current does not depend on the VCO's phase.
+# 0.20% (doc/failures.rst). Each range's run at tt takes 2e-3, because its 8-cycle row is
+# judged there alone. The other corners, the mismatch samples and the supply-current run
+# stay at 5e-3 to fit the CI time: the 8-cycle rows are open at the other corners, the
+# samples feed only the 32-cycle rows, and the supply current does not depend on the
+# VCO's phase.
 REFERENCE = dict(method="gear", reltol=2e-4, xtrtol=7)
 TRAP_2E3 = dict(method="trap", reltol=2e-3, xtrtol=1)
 TRAP_5E3 = dict(method="trap", reltol=5e-3, xtrtol=1)
@@ -39,9 +40,7 @@ TRAP_5E3 = dict(method="trap", reltol=5e-3, xtrtol=1)
 
 def whole_run_setting(mode, corner, seed):
     """Integration setting of one lock run in the whole run."""
-    if mode == "low":
-        return TRAP_2E3
-    if mode == "high" and corner == "tt" and not seed:
+    if mode in ("low", "high") and corner == "tt" and not seed:
         return TRAP_2E3
     return TRAP_5E3
 

@@ -519,20 +519,21 @@ Lock deck integration chosen again on the current circuit
    runs, and lock_low at ff_hot at 0.0561% and 146 ppm, locked at 20.75 us. A gear
    2e-3 run and two runs at trap 3e-3 were stopped unfinished for time.
 
-   Fix, within the CI time: the whole run takes trapezoidal steps at reltol 2e-3 for
-   every lock_low run (corners and mismatch samples) and for lock_high at tt, whose row
-   is lock_high_typical. lock_high at ss_cold and ff_hot, its three mismatch samples and
-   the supply-current run stay at reltol 5e-3, because all of them at 2e-3 would need
-   about 800 CPU minutes: the 8-cycle row of lock_high is open at those corners, and the
-   high range's 32-cycle readings at 5e-3 were 26 to 124 ppm over the six samples read so
-   far, against 300 ppm. The seeds' setting is not shown within 20 ppm of a clean run,
-   which the reference would need 135 minutes for in the high range. This is a fourth
-   attempt at a clean setting that fits: the 8-cycle reading at reltol 2e-3 differs from
-   the reference by 70 ppm at tt, so the low rows it meets are read through a smaller
-   but not negligible numerical error.
+   First fix: the whole run took trapezoidal steps at reltol 2e-3 for every lock_low run
+   (corners and mismatch samples) and for lock_high at tt, and 5e-3 for the other
+   lock_high runs and the supply current (commit b57a1d2). Its clean-clone run of
+   .ci/run did not fit the CI time: the eight lock runs that start first took 60 minutes
+   or more each with eight simulations on the 8 cores (lock_low 49 to 54 minutes with
+   five), so the four that follow them (a lock_low sample and the three lock_high
+   samples) would have ended about 125 minutes in. Fix: only each range's run at tt,
+   whose 8-cycle row is judged there alone, takes 2e-3. The other corners, the mismatch
+   samples and the supply-current run stay at 5e-3, so their 32-cycle readings are still
+   draws from the fast setting's spread, now without the preset's acquisition tail at
+   ff_hot. The seeds' setting is not shown within 20 ppm of a clean run, which the
+   reference would need 135 minutes for in the high range.
 
    With the corner-tracking preset replica (note "Preset replica that tracks the
-   corners") and this setting, lock_low read 0.0818%, 0.122% and 0.106% in the 8-cycle
+   corners") and reltol 2e-3 at all three corners, lock_low read 0.0818%, 0.122% and 0.106% in the 8-cycle
    row and 29.8, 65.7 and 7.5 ppm in the 32-cycle row at tt, ss_cold and ff_hot, with
    the preset 40, -8 and 5 mV from the settled vctrl (signoff sim of commit f0990dd,
    54, 51 and 49 minutes with eight simulations on the machine). freq_low at ff_hot, which
