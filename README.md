@@ -89,18 +89,21 @@ merged extraction), and lock_high would take about twice that, so the 13 lock
 transients of a whole run cannot fit the CI time at that setting.
 
 The whole run (`make test`, `.ci/run`) therefore takes trapezoidal steps at reltol 2e-3
-for every lock_low run and for lock_high at tt, and at reltol 5e-3 for lock_high at
-ss_cold and ff_hot, its three mismatch samples and the supply-current run
+for each range's run at tt, where lock_low_typical and lock_high_typical are judged, and
+at reltol 5e-3 for the other corners, the mismatch samples and the supply-current run
 (`benches/lock.py`, `FRACN_LOCK_SETTING=whole`). At 2e-3 lock_low at tt read 0.0864%,
 72.6 ppm and a settled vctrl 3 mV from the reference's, and lock_high at tt read 0.0317%
 and 39.8 ppm, where nine runs at 5e-3 read 0.06 to 0.20%. The 2e-3 setting misses the
 50 ppm and 1 mV agreement that a clean setting needs, and trapezoidal steps at 1e-3,
 which kept the settled vctrl within 0.12 mV, still read the worst 8-cycle window 125 ppm
-from the reference (doc/failures.rst). At 5e-3 the 32-cycle frequency scatters by about
-160 ppm rms from run to run in the low range, so the low range's rows no longer run
-there; the high range's six samples at 5e-3 read 26 to 124 ppm, but no clean run shows
-that setting within 20 ppm. A run that stops with "Timestep too small" is repeated once
-with gear at reltol 1e-3 and xtrtol 7, and the bench prints `fallback_setting = 1`.
+from the reference (doc/failures.rst). Every lock run at 2e-3 would not fit the CI time:
+with the low range's corners and samples at 2e-3 too, the first eight lock runs of a
+clean-clone run took over an hour each and the whole run would have ended near 125
+minutes. At 5e-3 the 32-cycle frequency scatters by about 160 ppm rms from run to run,
+so the freq rows at the other corners and in the samples remain draws, and no clean run
+shows that setting within 20 ppm. A run that stops with "Timestep too small" is
+repeated once with gear at reltol 1e-3 and xtrtol 7, and the bench prints
+`fallback_setting = 1`.
 
 The loop filter's R1 (3.84 kohm) and C1 (777 pF) are 0.8 and 1.25 times the plan's,
 which puts the loop gain at the lock targets into the 0.7 to 1.2 window at tt, ss_cold
