@@ -30,29 +30,32 @@ instead of folding the modulator's noise into fractional spurs.
 Every figure below names its run and comes from the schematic (transistor level with
 estimated wire loads), except those of the PFD, pump and idle follower, which the whole
 loop simulates from their merged extraction. "Whole run" is the `.ci/run` of commit
-5c61de4 on a clean clone with an empty HOME on 2026-12-21 (75 minutes in all). Its
-`signoff run` of `signoff/fracn.toml` ended SIGNOFF FAIL on two rows that an earlier whole
-run had met: lock_high_typical read 0.157% at tt (0.062% in the rehearsal of commit
-39aa764) and freq_low read 485 ppm at ff_hot (68 ppm there). Both are read through the
-fast integration setting's numerical noise (below), and ff_hot in the low range starts
-0.21 V above lock from the replica preset (FC4) and is still settling in the 32-cycle
-window. Every other failing item is on the pending list, and the drawn blocks' own
-configurations ended SIGNOFF PASS.
+5c61de4 on a clean clone with an empty HOME on 2026-12-21 (75 minutes in all), which
+ended SIGNOFF FAIL on lock_high_typical (0.157% at tt) and freq_low (485 ppm at ff_hot),
+both read at the fast setting. Since then the preset replica tracks the corners and
+each range's tt run takes trapezoidal steps at reltol 2e-3 (below). No complete whole
+run of the present state exists: the clean-clone run of commit b57a1d2, which ran every
+lock_low run at 2e-3, was on course for about 125 minutes and its low-range lock jobs
+were stopped. The lock figures marked "sim" are `signoff sim` runs of commits f0990dd
+(low range at 2e-3, supply current) and dfe5120 (low range at 5e-3), and the lock_high
+figures come from the lock_high jobs of that stopped clean-clone run, whose settings are
+those of the present state. Rows whose circuits did not change keep the whole run's
+figures.
 
 | Row | Limit | tt | ss_cold | ff_hot | Source and status |
 |---|---|---|---|---|---|
-| lock_low, lock_low_typical: worst 8-cycle error from 24 us, 118 MHz | 0.1% | 0.268% | 0.130% | 0.278% | whole run, fast setting; pending |
-| lock_high, lock_high_typical: the same at 238 MHz | 0.1% | 0.157% | 2.36% | 0.235% | whole run, fast setting; missed at tt (met before); pending at the corners |
-| freq_low: reference cycles 97 to 128 | 300 ppm | 57.9 ppm | 25.3 ppm | 485 ppm | whole run; missed at ff_hot (met before) |
-| freq_high | 300 ppm | 118 ppm | 18,247 ppm | 308 ppm | whole run; pending (ss_cold: band not reached) |
-| freq_low_mismatch: 3 samples at tt | 300 ppm | 208, 241, 17.6 ppm | | | whole run (the third after its gear fallback); met |
-| freq_high_mismatch: 3 samples at tt | 300 ppm | 124, 54.1, 61.3 ppm | | | whole run; met |
+| lock_low, lock_low_typical: worst 8-cycle error from 24 us, 118 MHz | 0.1% | 0.0818% | 0.122% | 0.106% | sim of f0990dd at 2e-3; lock_low_typical met; lock_low pending (the present state reads ss_cold and ff_hot at 5e-3) |
+| lock_high, lock_high_typical: the same at 238 MHz | 0.1% | not finished | 1.47% | 0.171% | lock_high jobs of the b57a1d2 clean-clone run, tt at 2e-3 (0.0317% in a sim of the earlier preset), the corners at 5e-3; pending at the corners |
+| freq_low: reference cycles 97 to 128 | 300 ppm | 29.8 ppm | 65.7 ppm | 7.5 ppm | sim of f0990dd at 2e-3; the present state's 5e-3 runs at ss_cold and ff_hot had not finished |
+| freq_high | 300 ppm | not finished | 10,246 ppm | 93.8 ppm | lock_high jobs of the b57a1d2 clean-clone run; pending (ss_cold: band not reached) |
+| freq_low_mismatch: 3 samples at tt | 300 ppm | 208, 241, 17.6 ppm | | | whole run of 5c61de4 (the third after its gear fallback); the present state's runs had not finished |
+| freq_high_mismatch: 3 samples at tt | 300 ppm | 124, 54.1, 61.3 ppm | | | whole run of 5c61de4; the present state's runs had not finished |
 | cp_mismatch: mean + 3 sigma of 30 samples, extracted pump | 8% (stretch 3%) | | worst 2.82% (125 C) | | whole run, every corner and both ends; met, stretch met |
 | band_low, band_high: best code's margin, -40 / 125 C | 0% | low 60.1 / 27.6%, high 19.0 / 31.3% | low 9.0 / 28.5%, high -6.1 / 4.1% | low 53.8 / 19.5%, high 37.6 / 21.6% | whole run; band_high pending at ss_cold |
-| supply_current: locked at 240 MHz, cycles 57 to 64 | 1,100 uA | 436.6 uA | | | whole run; met |
+| supply_current: locked at 240 MHz, cycles 57 to 64 | 1,100 uA | 443.1 uA | | | sim of f0990dd, output 0.035% from 240 MHz; met |
 | vco_start, -40 and 125 C | 0.35 V | 0 V | 0 V | 0 V | whole run; met (the ring runs on its floor current) |
 | idle_buffer_stability, extracted follower: least over four pump states and 0.35 to 0.75 V, -40 / 125 C | 60 deg | 81.1 / 71.3 deg | 86.2 / 75.9 deg | 76.1 / 66.8 deg | whole run; met |
-| preset_settled (project row) | 5 mV | 0.55 mV | 0.88 mV | 0.56 mV | whole run; met |
+| preset_settled (project row) | 5 mV | 0.52 mV | 1.74 mV | 0.37 mV | sim of the corner-tracking replica (circuit of f0990dd); met |
 | preset_follower_stability (project row), -40 / 125 C | 60 deg | 69.0 / 69.0 deg | 71.8 / 71.6 deg | 64.2 / 64.0 deg | whole run; met |
 | pfd_reset_delay (project row), extracted, -40 / 125 C | 250 to 500 ps | 334.4 / 364.8 ps | 437.0 / 477.1 ps | 269.4 / 281.3 ps | whole run; met |
 | pfd_skew (project row), extracted, -40 / 125 C | 30 ps | 11.8 / 15.3 ps | 15.6 / 19.7 ps | 10.8 / 13.3 ps | whole run; met |
