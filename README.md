@@ -61,9 +61,10 @@ figures.
 | pfd_skew (project row), extracted, -40 / 125 C | 30 ps | 11.8 / 15.3 ps | 15.6 / 19.7 ps | 10.8 / 13.3 ps | whole run; met |
 | oneshot_width, oneshot_end (project rows), -40 / 125 C | 60 to 100 ns, end after 0 | 79.1 / 77.9 ns, end 18.9 ns or later at every corner | 80.8 / 78.4 ns | 77.9 / 75.5 ns | whole run; met |
 
-The three tt mismatch samples of lock_high read the 8-cycle error at 0.202, 0.105 and
-0.060%, so at the fast setting the tt reading of lock_high_typical is one draw from a
-spread that straddles the row. The third lock_low sample stopped with "Timestep too small"
+In the whole run of 5c61de4 the three tt mismatch samples of lock_high read the 8-cycle
+error at 0.202, 0.105 and 0.060%, so at the fast setting the tt reading of
+lock_high_typical was one draw from a spread that straddles the row, which is why each
+range's tt run now takes reltol 2e-3. In that run the third lock_low sample stopped with "Timestep too small"
 at 6.6 us at the fast setting and ran again at the gear fallback. The planted fault (the
 idle buffer's Miller capacitor a decade too small, now in the schematic and the drawing)
 was caught. The rows of the phase margin, the spurs, the model's agreement, the logic's
