@@ -219,9 +219,10 @@ Each case it found is below with what was done about it.
        setting is chosen against the reference (gear 2e-4, ``xtrtol=7``): no cheaper
        setting agreed within 50 ppm and 1 mV, so the reference is the clean setting of
        ``make lock``. It does not fit the CI time (67 to 84 minutes for lock_low), so
-       the whole run takes trapezoidal steps at reltol 2e-3 for each range's run at tt
-       (0.0864% against the reference's 0.0794% on lock_low at tt), and reltol 5e-3 for
-       the other corners, the mismatch samples and the supply current. The supply-current bench locks at 240 MHz and reads
+       the whole run takes trapezoidal steps at reltol 2e-3 for the low range's corners
+       and lock_high at tt (0.0864% against the reference's 0.0794% on lock_low at tt),
+       and reltol 5e-3 for the mismatch samples, lock_high's other corners and the supply
+       current. The supply-current bench locks at 240 MHz and reads
        cycles 57 to 64 (to 16.3 us, against 32.25 us before), failing unless the output is within 0.1% there.
      - The four lock_low runs of doc/failures.rst; lock and idd benches in the whole run.
    * - FC2

@@ -525,12 +525,16 @@ Lock deck integration chosen again on the current circuit
    .ci/run did not fit the CI time: the eight lock runs that start first took 60 minutes
    or more each with eight simulations on the 8 cores (lock_low 49 to 54 minutes with
    five), so the four that follow them (a lock_low sample and the three lock_high
-   samples) would have ended about 125 minutes in. Fix: only each range's run at tt,
-   whose 8-cycle row is judged there alone, takes 2e-3. The other corners, the mismatch
-   samples and the supply-current run stay at 5e-3, so their 32-cycle readings are still
-   draws from the fast setting's spread, now without the preset's acquisition tail at
-   ff_hot. The seeds' setting is not shown within 20 ppm of a clean run, which the
-   reference would need 135 minutes for in the high range.
+   samples) would have ended about 125 minutes in. A second split took 2e-3 only for each
+   range's run at tt (commit dfe5120), but its lock_low run at ff_hot read 0.212% and
+   356 ppm at 5e-3 (signoff sim, 52 minutes with twelve simulations on the machine),
+   against 0.106% and 7.5 ppm at 2e-3, so freq_low missed there. Fix: the low range's
+   three corner runs and the high range's run at tt take 2e-3, and the six mismatch
+   samples, lock_high at ss_cold and ff_hot and the supply-current run take 5e-3. By the
+   per-run times above this whole run needs about 95 to 100 minutes; it was not run
+   whole in the session. The samples' 32-cycle readings remain draws from the fast
+   setting's spread, and the seeds' setting is not shown within 20 ppm of a clean run,
+   which the reference would need 135 minutes for in the high range.
 
    With the corner-tracking preset replica (note "Preset replica that tracks the
    corners") and reltol 2e-3 at all three corners, lock_low read 0.0818%, 0.122% and 0.106% in the 8-cycle

@@ -37,16 +37,16 @@ each range's tt run takes trapezoidal steps at reltol 2e-3 (below). No complete 
 run of the present state exists: the clean-clone run of commit b57a1d2, which ran every
 lock_low run at 2e-3, was on course for about 125 minutes and its low-range lock jobs
 were stopped. The lock figures marked "sim" are `signoff sim` runs of commits f0990dd
-(low range at 2e-3, supply current) and dfe5120 (low range at 5e-3), and the lock_high
+(low range at 2e-3, supply current), and the lock_high
 figures come from the lock_high jobs of that stopped clean-clone run, whose settings are
 those of the present state. Rows whose circuits did not change keep the whole run's
 figures.
 
 | Row | Limit | tt | ss_cold | ff_hot | Source and status |
 |---|---|---|---|---|---|
-| lock_low, lock_low_typical: worst 8-cycle error from 24 us, 118 MHz | 0.1% | 0.0818% | 0.122% | 0.106% | sim of f0990dd at 2e-3; lock_low_typical met; lock_low pending (the present state reads ss_cold and ff_hot at 5e-3) |
+| lock_low, lock_low_typical: worst 8-cycle error from 24 us, 118 MHz | 0.1% | 0.0818% | 0.122% | 0.106% | sim of f0990dd at 2e-3, the present state's setting; lock_low_typical met; lock_low pending |
 | lock_high, lock_high_typical: the same at 238 MHz | 0.1% | not finished | 1.47% | 0.171% | lock_high jobs of the b57a1d2 clean-clone run, tt at 2e-3 (0.0317% in a sim of the earlier preset), the corners at 5e-3; pending at the corners |
-| freq_low: reference cycles 97 to 128 | 300 ppm | 29.8 ppm | 65.7 ppm | 7.5 ppm | sim of f0990dd at 2e-3; the present state's 5e-3 runs at ss_cold and ff_hot had not finished |
+| freq_low: reference cycles 97 to 128 | 300 ppm | 29.8 ppm | 65.7 ppm | 7.5 ppm | sim of f0990dd at 2e-3, the present state's setting; met |
 | freq_high | 300 ppm | not finished | 10,246 ppm | 93.8 ppm | lock_high jobs of the b57a1d2 clean-clone run; pending (ss_cold: band not reached) |
 | freq_low_mismatch: 3 samples at tt | 300 ppm | 208, 241, 17.6 ppm | | | whole run of 5c61de4 (the third after its gear fallback); the present state's runs had not finished |
 | freq_high_mismatch: 3 samples at tt | 300 ppm | 124, 54.1, 61.3 ppm | | | whole run of 5c61de4; the present state's runs had not finished |
@@ -93,19 +93,20 @@ merged extraction), and lock_high would take about twice that, so the 13 lock
 transients of a whole run cannot fit the CI time at that setting.
 
 The whole run (`make test`, `.ci/run`) therefore takes trapezoidal steps at reltol 2e-3
-for each range's run at tt, where lock_low_typical and lock_high_typical are judged, and
-at reltol 5e-3 for the other corners, the mismatch samples and the supply-current run
+for the low range's three corner runs and the high range's run at tt, and at reltol 5e-3
+for the six mismatch samples, lock_high at ss_cold and ff_hot and the supply-current run
 (`benches/lock.py`, `FRACN_LOCK_SETTING=whole`). At 2e-3 lock_low at tt read 0.0864%,
 72.6 ppm and a settled vctrl 3 mV from the reference's, and lock_high at tt read 0.0317%
 and 39.8 ppm, where nine runs at 5e-3 read 0.06 to 0.20%. The 2e-3 setting misses the
 50 ppm and 1 mV agreement that a clean setting needs, and trapezoidal steps at 1e-3,
 which kept the settled vctrl within 0.12 mV, still read the worst 8-cycle window 125 ppm
 from the reference (doc/failures.rst). Every lock run at 2e-3 would not fit the CI time:
-with the low range's corners and samples at 2e-3 too, the first eight lock runs of a
-clean-clone run took over an hour each and the whole run would have ended near 125
-minutes. At 5e-3 the 32-cycle frequency scatters by about 160 ppm rms from run to run,
-so the freq rows at the other corners and in the samples remain draws, and no clean run
-shows that setting within 20 ppm. A run that stops with "Timestep too small" is
+with the low range's samples at 2e-3 too, the first eight lock runs of a clean-clone run
+took over an hour each and the whole run would have ended near 125 minutes. With only
+the tt runs at 2e-3, lock_low at ff_hot read 356 ppm at 5e-3 against 7.5 ppm at 2e-3.
+At 5e-3 the 32-cycle frequency scatters by about 160 ppm rms from run to run, so the
+freq rows of the samples remain draws, and no clean run shows that setting within
+20 ppm. This split was not run as a whole run in the session. A run that stops with "Timestep too small" is
 repeated once with gear at reltol 1e-3 and xtrtol 7, and the bench prints
 `fallback_setting = 1`.
 
