@@ -528,7 +528,9 @@ Lock deck integration chosen again on the current circuit
    samples) would have ended about 125 minutes in. A second split took 2e-3 only for each
    range's run at tt (commit dfe5120), but its lock_low run at ff_hot read 0.212% and
    356 ppm at 5e-3 (signoff sim, 52 minutes with twelve simulations on the machine),
-   against 0.106% and 7.5 ppm at 2e-3, so freq_low missed there. Fix: the low range's
+   against 0.106% and 7.5 ppm at 2e-3, so freq_low missed there; lock_low at ss_cold read
+   0.082% and 19.4 ppm, and the three low-range samples 285.9, 12.0 and 56.9 ppm (8-cycle
+   0.24, 0.26 and 0.17%), all at 5e-3. Fix: the low range's
    three corner runs and the high range's run at tt take 2e-3, and the six mismatch
    samples, lock_high at ss_cold and ff_hot and the supply-current run take 5e-3. By the
    per-run times above this whole run needs about 95 to 100 minutes; it was not run
