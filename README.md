@@ -45,9 +45,9 @@ figures.
 | Row | Limit | tt | ss_cold | ff_hot | Source and status |
 |---|---|---|---|---|---|
 | lock_low, lock_low_typical: worst 8-cycle error from 24 us, 118 MHz | 0.1% | 0.0818% | 0.122% | 0.106% | sim of f0990dd at 2e-3, the present state's setting; lock_low_typical met; lock_low pending |
-| lock_high, lock_high_typical: the same at 238 MHz | 0.1% | not finished | 1.47% | 0.171% | lock_high jobs of the b57a1d2 clean-clone run, tt at 2e-3 (0.0317% in a sim of the earlier preset), the corners at 5e-3; pending at the corners |
+| lock_high, lock_high_typical: the same at 238 MHz | 0.1% | 0.0424% | 1.47% | 0.171% | lock_high jobs of the b57a1d2 clean-clone run, tt at 2e-3 (128 minutes under a load of twelve simulations), the corners at 5e-3; lock_high_typical met, pending at the corners |
 | freq_low: reference cycles 97 to 128 | 300 ppm | 29.8 ppm | 65.7 ppm | 7.5 ppm | sim of f0990dd at 2e-3, the present state's setting; met |
-| freq_high | 300 ppm | not finished | 10,246 ppm | 93.8 ppm | lock_high jobs of the b57a1d2 clean-clone run; pending (ss_cold: band not reached) |
+| freq_high | 300 ppm | 36.0 ppm | 10,246 ppm | 93.8 ppm | lock_high jobs of the b57a1d2 clean-clone run; pending (ss_cold: band not reached) |
 | freq_low_mismatch: 3 samples at tt | 300 ppm | 285.9, 12.0, 56.9 ppm | | | sim of dfe5120 at 5e-3, the present state's setting; met, the first sample 14 ppm inside |
 | freq_high_mismatch: 3 samples at tt | 300 ppm | 124, 54.1, 61.3 ppm | | | whole run of 5c61de4; the present state's runs had not finished |
 | cp_mismatch: mean + 3 sigma of 30 samples, extracted pump | 8% (stretch 3%) | | worst 2.82% (125 C) | | whole run, every corner and both ends; met, stretch met |
