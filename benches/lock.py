@@ -56,10 +56,20 @@ def setting_for(name, mode, env):
 
 
 # Trapezoidal steps can stop with "Timestep too small" (a mismatch sample of lock_low did at
-# 20 us). Such a run is repeated once with gear at reltol 1e-3 and xtrtol 7, which read the
-# 32-cycle frequency within 9 ppm of the reference on lock_low at tt but the 8-cycle error
-# at 0.25%, so the bench says when it fell back.
+# 20 us), and a deck that stopped did so at the same time when run again. Such a run is
+# repeated first at 0.8 times its reltol, a slightly tighter setting of the same method
+# that takes other steps, and, should that stop too, with gear at reltol 1e-3 and xtrtol 7,
+# which read the 32-cycle frequency within 9 ppm of the reference on lock_low at tt but the
+# 8-cycle error at 0.25%, and took 1.4 times the points of trapezoidal steps at 5e-3. The
+# bench prints which run it kept.
 FALLBACK = dict(method="gear", reltol=1e-3, xtrtol=7)
+RETRY_RELTOL = 0.8
+
+
+def attempts(setting):
+    """The settings to run in turn while a run stops with "Timestep too small"."""
+    return [setting, dict(setting, reltol=setting["reltol"] * RETRY_RELTOL), FALLBACK]
+
 
 # least share of the divider edges that 4 MHz gives after release
 MIN_DIV_SHARE = 0.8
@@ -67,6 +77,23 @@ MIN_DIV_SHARE = 0.8
 # pump current and filter resistor of the printed crossover, at their nominal size
 ICP = 20e-6
 R1 = FILTER_R1
+
+
+def run_lock(workdir, case, code, env, setting):
+    """Run the lock deck, retrying a run that stops with "Timestep too small"; the index
+    into attempts() of the run kept, and its setting."""
+    tries = attempts(setting)
+    for fallback, current in enumerate(tries):
+        write_params(workdir / "lock.params", case, code, env, current)
+        try:
+            run_deck(workdir / "lock.sp", workdir / "lock.log")
+            return fallback, current
+        except RuntimeError:
+            text = (workdir / "lock.log").read_text(errors="replace")
+            if "Timestep too small" not in text or fallback == len(tries) - 1:
+                raise
+            (workdir / "lock.log").rename(workdir / f"lock_stopped{fallback}.log")
+    raise AssertionError("unreachable")
 
 
 def write_params(path, case, code, env, setting):
@@ -84,7 +111,7 @@ def write_params(path, case, code, env, setting):
         f".include {ROOT / 'logic' / 'cosim.sp'}",
         f".include {stdcell_spice()}",
         f".model fracn_logic_sim d_cosim simulation=\"{so}\" delay=100p",
-        f".option method={setting['method']} reltol={setting['reltol']}",
+        f".option method={setting['method']} reltol={setting['reltol']:g}",
         f".param vdd={vdd} vddd={float(env.get('SIGNOFF_VDDD', vdd))}",
         f".param range_bit={case['range_bit']} trim1={(code >> 1) & 1} trim0={code & 1}",
         ".param " + " ".join(f"{name}={bit}" for name, bit in words.items()),
@@ -121,20 +148,11 @@ def main():
     name = env.get("FRACN_LOCK_SETTING", "clean")
     setting = setting_for(name, mode, env)
     print(f"clean_setting = {int(setting == REFERENCE)}")
-    print(f"trap_reltol = {setting['reltol'] if setting['method'] == 'trap' else 0:g}")
-    write_params(workdir / "lock.params", case, code, env, setting)
     wall = time.time()
-    fallback = 0
-    try:
-        run_deck(workdir / "lock.sp", workdir / "lock.log")
-    except RuntimeError:
-        if "Timestep too small" not in (workdir / "lock.log").read_text(errors="replace"):
-            raise
-        fallback = 1
-        (workdir / "lock.log").rename(workdir / "lock_first.log")
-        write_params(workdir / "lock.params", case, code, env, FALLBACK)
-        run_deck(workdir / "lock.sp", workdir / "lock.log")
+    fallback, current = run_lock(workdir, case, code, env, setting)
+    # 0: the setting asked for; 1: its retry at a smaller reltol; 2: the gear fallback
     print(f"fallback_setting = {fallback}")
+    print(f"trap_reltol = {current['reltol'] if current['method'] == 'trap' else 0:g}")
     print(f"sim_wall_s = {time.time() - wall:.1f}")
 
     data = spiceio.read_wrdata(workdir / "out.txt")
@@ -152,7 +170,7 @@ def main():
         for key in ("analog_ua", "idd_freq_err_pct", "div_edges"):
             print(f"{key} = {result[key]:.6g}")
         return
-    for key in ("settle_err_pct", "freq_err_ppm", "vpre_release_v", "vctrl_release_v", "c1_release_v",
+    for key in ("settle_err_pct", "freq_err_ppm", "preset_freq_pct", "vpre_release_v", "vctrl_release_v", "c1_release_v",
                 "vctrl_settled_v", "preset_above_lock_v", "div_edges", "period_rms_pct",
                 "period_peak_pct", "analog_ua"):
         print(f"{key} = {result[key]:.6g}")

@@ -224,6 +224,10 @@ Each case it found is below with what was done about it.
        and reltol 5e-3 for the mismatch samples, lock_high's other corners and the supply
        current. The supply-current bench locks at 240 MHz and reads
        cycles 57 to 64 (to 16.3 us, against 32.25 us before), failing unless the output is within 0.1% there.
+       The split took 112 minutes in the clean-clone run of commit 0a452f0, near the CI
+       time, because lock_high at tt takes about 104 minutes at 2e-3; a mid-run switch
+       from 5e-3 to 2e-3 and reltol 3e-3 were tried and not kept (doc/failures.rst).
+       Open: a setting that fits with margin.
      - The four lock_low runs of doc/failures.rst; lock and idd benches in the whole run.
    * - FC2
      - The band and curve decks hold no XSPICE device and ran at trtol 7 with the
@@ -258,9 +262,13 @@ Each case it found is below with what was done about it.
        +16.2%, -2.9% and +0.9% of the low range's lock frequency at tt, ss_cold and
        ff_hot and +14.6% and +7.0% in the high range at tt and ff_hot (curve deck at
        vpre, schematic). It stays below lock at ss_cold and at ff_hot with slow
-       passives (-8.1%), and no preset_freq row stands yet. A frequency-locked preset
-       was built first and not kept (doc/failures.rst).
-     - preset bench at every corner; lock benches print the control voltage at release.
+       passives (-8.1%). The lock benches read the output over the last 0.5 us of reset
+       as the project rows preset_freq_low and preset_freq_high (0 to 15%): +14.5%,
+       -1.5% and +0.95% in the low range and +14.0% at tt in the high range, so both
+       rows are pending. A frequency-locked preset was built first and not kept
+       (doc/failures.rst).
+     - preset bench at every corner; lock benches print the control voltage at release
+       and ``preset_freq_pct`` (rows preset_freq_low, preset_freq_high).
    * - FC5
      - The PFD's reset delay ran 234 to 525 ps with 59 ps of skew, and the one-shot 61.9
        to 100.4 ns, past a 40%-duty reference's high time.

@@ -208,6 +208,13 @@ Preset replica that tracks the corners
    than vpre, and a linear threshold sink cannot give the 1.68 and 0.73 times the tt
    current that ss_cold and ff_hot ask. No mismatch samples were run on the sink.
 
+   Read in the whole loop over the last 0.5 us of reset (``preset_freq_pct`` of the lock
+   benches, rows preset_freq_low and preset_freq_high), the preset lands at +14.5%,
+   -1.5% and +0.95% in the low range at tt, ss_cold and ff_hot, and at +14.0% in the high
+   range at tt (a 2.05-us run of the lock deck at tt and signoff sims of commit 0a452f0
+   at 2e-3, ff_hot at 3e-3). Not fixed: the low range spans 16% from ss_cold to tt where
+   the row allows 15%, so both rows stay pending.
+
 Output duty cycle 60 to 69%
    The three-times sink makes the ring fall faster than it rises. Fix: a lower threshold
    in the first inverter of outbuf and clkbuf, giving 50 to 57% at tt from 36 to 304 MHz
@@ -546,6 +553,35 @@ Lock deck integration chosen again on the current circuit
    read 146 to 485 ppm while the loop started 0.21 V above lock, now reads 7.5 ppm.
    lock_low_typical is met at tt; the 8-cycle row at ss_cold and ff_hot stays open. The
    supply-current run read 443.1 uA with the output 0.035% from 240 MHz (24 minutes).
+
+The whole run at the two-setting split took 112 minutes
+   The clean-clone run of .ci/run of commit 0a452f0 (reltol 2e-3 for the low range's
+   three corner runs and lock_high at tt, 5e-3 for the rest) took 6,866 s in all, 6,738 s
+   of them in ``signoff run signoff/fracn.toml``, against CI's 120 minutes. It met
+   lock_low at tt, ss_cold and ff_hot, so the run failed only on the pending row that no
+   longer covered a miss. A signoff sim of the same commit read lock_high at tt at 2e-3
+   at 0.0400% and 55.7 ppm in 104 minutes with one to six other simulations on the
+   machine, so that one run fills most of the CI time by itself; lock_low at ss_cold read
+   0.0711% and 23.3 ppm in 54 minutes. The second of these differs from the 0.122% and
+   65.7 ppm recorded for commit f0990dd above, whose circuit and setting are the same;
+   the cause of that difference was not found.
+
+   A first fix ran each lock transient at 5e-3 to 20 us and at 2e-3 from there, 4 us
+   before the first window that a row reads (ngspice applies an option given while a run
+   is paused only to a run started by ``run`` from the deck's ``.tran``). It took 40 to
+   42 minutes against 54, but lock_low read 0.172% and 487 ppm at ss_cold and 0.233% and
+   769 ppm at ff_hot, with the lock time moved from 14.5 to 26 us (signoff sim, schematic
+   with the merged extraction). The ring's numerical frequency at a given vctrl moves
+   with the setting, so the switch is a frequency step that the loop must acquire again
+   through its 3 us zero. Not kept.
+
+   A second fix took reltol 3e-3 for lock_low at ss_cold and ff_hot and for lock_high at
+   tt. lock_low at ff_hot took 54 minutes, as long as at 2e-3, and read 0.0936% and
+   87.5 ppm (signoff sim of the same circuit), so it was not kept either. Not fixed: the
+   split stays, and lock_high at tt at 2e-3 sets the whole run's length near 110 minutes.
+   A run that stops with "Timestep too small" is repeated first at 0.8 times its reltol
+   and only then at the gear fallback, which takes 1.4 times the points and would take a
+   lock_high run past the CI time by itself.
 
 Loop gain set by the filter
    With the planned filter the lock benches read a crossover of 230 kHz in the low range at

@@ -13,6 +13,8 @@ STEP = 1 / FREF
 FIRST_REF_EDGE = 0.25e-6
 SPAN = (FIRST_REF_EDGE + 96 / FREF, FIRST_REF_EDGE + 128 / FREF)
 SETTLE_FROM = 24e-6
+# output frequency from the preset, over the last half microsecond of reset
+PRESET_SPAN = (RELEASE - 0.5e-6, RELEASE)
 # supply current bench: 8 reference cycles, once locked at 240 MHz
 IDD_SPAN = (FIRST_REF_EDGE + 56 / FREF, FIRST_REF_EDGE + 64 / FREF)
 
@@ -75,6 +77,7 @@ def evaluate(data, case, vdd):
     settled = _mean(t, v["vctrl"], *SPAN)
     rms, peak = edges.period_deviation(out_edges, *SPAN)
     result.update({
+        "preset_freq_pct": 100 * (edges.frequency_between(out_edges, *PRESET_SPAN) / target - 1),
         "settle_err_pct": 100 * worst,
         "vpre_release_v": _at(t, v["vpre"], RELEASE),
         "vctrl_release_v": _at(t, v["vctrl"], RELEASE),

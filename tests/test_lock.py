@@ -115,3 +115,18 @@ def test_supply_current_window_sees_an_unlocked_output():
     target = 4e6 * 60
     run = make_run(lambda t: target * (1.002 if t > 15e-6 else 1.0), stop=16.3e-6)
     assert lock.evaluate(run, IDD, VDD)["idd_freq_err_pct"] > 0.1
+
+
+@pytest.mark.parametrize("offset", [+0.08, -0.05])
+def test_preset_frequency_is_read_before_release_with_its_sign(offset):
+    # the preset frequency holds until release; the loop then pulls to the target
+    run = make_run(lambda t: TARGET * (1 + offset) if t < 2e-6 else TARGET)
+    result = lock.evaluate(run, LOW, VDD)
+    assert result["preset_freq_pct"] == pytest.approx(100 * offset, rel=0.01)
+
+
+def test_preset_frequency_reads_the_last_half_microsecond_of_reset():
+    # 20% high until 1.5 us, 10% high from there to release: only the second counts
+    run = make_run(lambda t: TARGET * (1.2 if t < 1.5e-6 else 1.1 if t < 2e-6 else 1.0))
+    result = lock.evaluate(run, LOW, VDD)
+    assert result["preset_freq_pct"] == pytest.approx(10, abs=0.3)

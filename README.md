@@ -30,24 +30,26 @@ instead of folding the modulator's noise into fractional spurs.
 Every figure below names its run and comes from the schematic (transistor level with
 estimated wire loads), except those of the PFD, pump and idle follower, which the whole
 loop simulates from their merged extraction. "Whole run" is the `.ci/run` of commit
-5c61de4 on a clean clone with an empty HOME on 2026-12-21 (75 minutes in all), which
-ended SIGNOFF FAIL on lock_high_typical (0.157% at tt) and freq_low (485 ppm at ff_hot),
-both read at the fast setting. Since then the preset replica tracks the corners and
-each range's tt run takes trapezoidal steps at reltol 2e-3 (below). No complete whole
-run of the present state exists: the clean-clone run of commit b57a1d2, which ran every
-lock_low run at 2e-3, was on course for about 125 minutes and its low-range lock jobs
-were stopped. The lock figures marked "sim" are `signoff sim` runs of commits f0990dd
-(low range at 2e-3, supply current), and the lock_high
-figures come from the lock_high jobs of that stopped clean-clone run, whose settings are
-those of the present state. Rows whose circuits did not change keep the whole run's
-figures.
+5c61de4 on a clean clone with an empty HOME (75 minutes in all), which ended SIGNOFF FAIL
+on lock_high_typical (0.157% at tt) and freq_low (485 ppm at ff_hot), both read at the
+fast setting. Since then the preset replica tracks the corners and the lock runs take the
+split integration setting below. The last whole run, the clean-clone `.ci/run` of commit
+0a452f0 (114 minutes, 112 of them in `signoff run`), met lock_low at all three corners
+and failed only because lock_low still stood on the pending list; only its verdicts and
+the pending list it printed were read, so its figures do not appear here. The lock
+figures marked "sim" are `signoff sim` runs: of commit f0990dd (low range at 2e-3,
+supply current) and of commit 0a452f0 (lock_low at ss_cold and lock_high at tt, whose
+setting and circuit are those of the present state). Rows whose circuits did not change
+keep the whole run's figures.
 
 | Row | Limit | tt | ss_cold | ff_hot | Source and status |
 |---|---|---|---|---|---|
-| lock_low, lock_low_typical: worst 8-cycle error from 24 us, 118 MHz | 0.1% | 0.0818% | 0.122% | 0.106% | sim of f0990dd at 2e-3, the present state's setting; lock_low_typical met; lock_low pending |
-| lock_high, lock_high_typical: the same at 238 MHz | 0.1% | 0.0424% | 1.47% | 0.171% | lock_high jobs of the b57a1d2 clean-clone run, tt at 2e-3 (128 minutes under a load of twelve simulations), the corners at 5e-3; lock_high_typical met, pending at the corners |
-| freq_low: reference cycles 97 to 128 | 300 ppm | 29.8 ppm | 65.7 ppm | 7.5 ppm | sim of f0990dd at 2e-3, the present state's setting; met |
-| freq_high | 300 ppm | 36.0 ppm | 10,246 ppm | 93.8 ppm | lock_high jobs of the b57a1d2 clean-clone run; pending (ss_cold: band not reached) |
+| lock_low, lock_low_typical: worst 8-cycle error from 24 us, 118 MHz | 0.1% | 0.0818% | 0.0711% | 0.106% | sim of f0990dd (tt, ff_hot) and of 0a452f0 (ss_cold) at 2e-3; 0.0936% at ff_hot in a sim of 0a452f0 at 3e-3; the whole run of 0a452f0 met it at all three corners (figures not read); met |
+| lock_high, lock_high_typical: the same at 238 MHz | 0.1% | 0.0400% | 1.47% | 0.171% | sim of 0a452f0 at 2e-3 (tt, 104 minutes); lock_high jobs of the b57a1d2 clean-clone run at 5e-3 (corners); lock_high_typical met, pending at the corners |
+| freq_low: reference cycles 97 to 128 | 300 ppm | 29.8 ppm | 23.3 ppm | 7.5 ppm | sim of f0990dd (tt, ff_hot) and of 0a452f0 (ss_cold) at 2e-3; met |
+| freq_high | 300 ppm | 55.7 ppm | 10,246 ppm | 93.8 ppm | sim of 0a452f0 at 2e-3 (tt); lock_high jobs of the b57a1d2 clean-clone run (corners); pending (ss_cold: band not reached) |
+| preset_freq_low (project row): output over the 0.5 us before release against 118 MHz | 0 to 15% | +14.5% | -1.5% | +0.95% | a 2.05-us run of the lock deck at 2e-3 (tt), sim of 0a452f0 at 2e-3 (ss_cold) and at 3e-3 (ff_hot); pending |
+| preset_freq_high (project row): the same against 238 MHz | 0 to 15% | +14.0% | -7.3% | +7.0% | sim of 0a452f0 at 2e-3 (tt); curve deck held at vpre on the circuit of f0990dd (corners); pending (ss_cold: band not reached) |
 | freq_low_mismatch: 3 samples at tt | 300 ppm | 285.9, 12.0, 56.9 ppm | | | sim of dfe5120 at 5e-3, the present state's setting; met, the first sample 14 ppm inside |
 | freq_high_mismatch: 3 samples at tt | 300 ppm | 124, 54.1, 61.3 ppm | | | whole run of 5c61de4; the present state's runs had not finished |
 | cp_mismatch: mean + 3 sigma of 30 samples, extracted pump | 8% (stretch 3%) | | worst 2.82% (125 C) | | whole run, every corner and both ends; met, stretch met |
@@ -100,15 +102,21 @@ for the six mismatch samples, lock_high at ss_cold and ff_hot and the supply-cur
 and 39.8 ppm, where nine runs at 5e-3 read 0.06 to 0.20%. The 2e-3 setting misses the
 50 ppm and 1 mV agreement that a clean setting needs, and trapezoidal steps at 1e-3,
 which kept the settled vctrl within 0.12 mV, still read the worst 8-cycle window 125 ppm
-from the reference (doc/failures.rst). Every lock run at 2e-3 would not fit the CI time:
-with the low range's samples at 2e-3 too, the first eight lock runs of a clean-clone run
-took over an hour each and the whole run would have ended near 125 minutes. With only
-the tt runs at 2e-3, lock_low at ff_hot read 356 ppm at 5e-3 against 7.5 ppm at 2e-3.
-At 5e-3 the 32-cycle frequency scatters by about 160 ppm rms from run to run, so the
-freq rows of the samples remain draws, and no clean run shows that setting within
-20 ppm. This split was not run as a whole run in the session. A run that stops with "Timestep too small" is
-repeated once with gear at reltol 1e-3 and xtrtol 7, and the bench prints
-`fallback_setting = 1`.
+from the reference (doc/failures.rst). With only the tt runs at 2e-3, lock_low at ff_hot
+read 356 ppm at 5e-3 against 7.5 ppm at 2e-3. At 5e-3 the 32-cycle frequency scatters by
+about 160 ppm rms from run to run, so the freq rows of the samples remain draws, and no
+clean run shows that setting within 20 ppm.
+
+This split is at the edge of the CI time. Its clean-clone run (commit 0a452f0) took
+112 minutes in `signoff run`, and lock_high at tt alone took 104 minutes at 2e-3 in a
+signoff sim of the same commit on a lightly loaded machine, so that one run sets the
+whole run's length. Two cheaper splits were tried and not kept: running each transient
+at 5e-3 until 20 us and at 2e-3 after it read lock_low at 0.172% (ss_cold) and 0.233%
+(ff_hot), because the switch steps the ring's numerical frequency and the loop acquires
+again; and reltol 3e-3 took as long as 2e-3 for lock_low at ff_hot (54 minutes) and read
+0.0936%. A run that stops with "Timestep too small" is repeated first at 0.8 times its
+reltol and only then with gear at reltol 1e-3 and xtrtol 7; the bench prints
+`fallback_setting` (1 and 2 for those) and the reltol of the run it kept.
 
 The loop filter's R1 (3.84 kohm) and C1 (777 pF) are 0.8 and 1.25 times the plan's,
 which puts the loop gain at the lock targets into the 0.7 to 1.2 window at tt, ss_cold
@@ -211,3 +219,9 @@ back this time, the curve deck reads a slow level twice instead of over 800 ns a
 and each lock transient took about a quarter less time (lock_high 44 to 48 minutes
 against 56 to 60). Which of the changes since that rehearsal made the lock transients
 faster was not isolated. `.ci/run` prints this table for the run it makes.
+
+That table is from the run before the split integration setting. The clean-clone run of
+commit 0a452f0, at the split, took 112 minutes in `signoff run` and did not print the
+table, because it failed on the pending list. Its longest job, lock_high at tt at
+reltol 2e-3, took 104 minutes in a signoff sim of that commit, and lock_low at 2e-3
+49 to 54 minutes (signoff sims of f0990dd and 0a452f0).
