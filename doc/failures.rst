@@ -577,11 +577,35 @@ The whole run at the two-setting split took 112 minutes
 
    A second fix took reltol 3e-3 for lock_low at ss_cold and ff_hot and for lock_high at
    tt. lock_low at ff_hot took 54 minutes, as long as at 2e-3, and read 0.0936% and
-   87.5 ppm (signoff sim of the same circuit), so it was not kept either. Not fixed: the
+   87.5 ppm, and at ss_cold it took 57 minutes and read 0.126% and 208 ppm, locked only
+   at 29.25 us, against 0.0711% and 23.3 ppm at 2e-3 (signoff sims of the same circuit),
+   so it was not kept either; the lock_high run at 3e-3 was stopped unfinished. Not fixed: the
    split stays, and lock_high at tt at 2e-3 sets the whole run's length near 110 minutes.
    A run that stops with "Timestep too small" is repeated first at 0.8 times its reltol
    and only then at the gear fallback, which takes 1.4 times the points and would take a
    lock_high run past the CI time by itself.
+
+Lock figures moved with the order of the extracted netlist
+   In the clean-clone run of .ci/run of commit 063ecec, whose circuit and lock settings
+   are those of commit 0a452f0, lock_low at tt read 0.1089% at 2e-3 (0.0818% in the
+   signoff sim of f0990dd), so lock_low_typical missed, and the second low-range
+   mismatch sample read 381.7 ppm at 5e-3, so freq_low_mismatch missed; the first read
+   37.5 ppm. lock_low read 0.0861% and 0.0724% at ss_cold and ff_hot (0.0711% and
+   0.106% in the sims above), and lock_high at ss_cold and ff_hot 1.47% and 0.210%
+   (figures from the run's folders; the run had not ended when this was written). The
+   decks of that run and of the sims differ only in the order of the capacitors of the
+   drawn blocks: Magic lists devices and capacitors in an order that changes from one
+   build to the next (the values are the same), and a long lock transient at these
+   settings ends elsewhere when its matrix is ordered otherwise. So the 8-cycle figures
+   at 2e-3 scatter by at least 0.03% between builds, and lock_low_typical and lock_low
+   at tt sit on that spread. The sample that read 381.7 ppm took trim code 2, where
+   the others took 3, with 412.5 MHz/V and a crossover of 170.9 kHz, and locked only at
+   29.75 us. Fix of the order: layout/fingers.py writes devices, fingers and capacitors
+   in a sorted order, so two builds give the same netlist (checked on two builds in a
+   row), and a test checks that the written netlist does not depend on the order of
+   Magic's. Not fixed: the rows at tt need a setting whose own scatter is well under
+   their margins, which the CI time does not hold at the present cost of a lock
+   transient.
 
 Loop gain set by the filter
    With the planned filter the lock benches read a crossover of 230 kHz in the low range at

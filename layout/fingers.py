@@ -107,8 +107,12 @@ def merge(devices):
     # divides the fringe capacitance by ng (1.3% slower PFD reset with ng). The kit
     # scales threshold mismatch by m, so the spread holds. Junction areas are totalled
     # on each net and shared out over the copies.
+    # Magic lists devices and capacitors in an order that changes from one build to the
+    # next, and a lock transient's figures move with the order of its matrix, so every
+    # list is written in a sorted order.
     merged = []
-    for (model, width, length, gate, bulk, _), fingers in groups.items():
+    for (model, width, length, gate, bulk, _), fingers in sorted(groups.items()):
+        fingers = sorted(fingers, key=lambda finger: (finger["nodes"], sorted(finger["params"].items())))
         drain, source = fingers[0]["nodes"][0], fingers[0]["nodes"][2]
         copies = 0
         area = {drain: 0.0, source: 0.0}
@@ -129,6 +133,7 @@ def merge(devices):
             "ad": share * area[drain] / copies, "pd": share * perimeter[drain] / copies,
             "as": share * area[source] / copies, "ps": share * perimeter[source] / copies,
         })
+    others.sort(key=lambda device: (device["model"], device["nodes"], sorted(device["params"].items())))
     return merged, others, dropped
 
 
@@ -157,7 +162,7 @@ def drop_floating(capacitors, devices, ports):
             for second in others[index + 1:]:
                 pair = tuple(sorted((first, second)))
                 coupling[pair] = coupling.get(pair, 0.0) + branches[first] * branches[second] / total
-    return [(first, second, value) for (first, second), value in coupling.items()], floating
+    return [(first, second, value) for (first, second), value in sorted(coupling.items())], floating
 
 
 def write(target, cell, ports, merged, others, capacitors):

@@ -21,13 +21,27 @@ def test_swapped_fingers_become_two_copies():
     assert others == []
     assert len(merged) == 2
     pair = merged[0]
-    assert pair["nodes"] == ["out", "in", "mid", "vssa"]
+    # the finger whose nodes sort first sets the orientation: drain mid, source out
+    assert pair["nodes"] == ["mid", "in", "out", "vssa"]
     assert pair["m"] == 2
     # out collects ad of X0 and as of X1, mid the other two, shared over two copies
-    assert pair["ad"] == pytest.approx((0.3e-12 + 0.3e-12) / 2)
-    assert pair["as"] == pytest.approx((0.4e-12 + 0.5e-12) / 2)
-    assert pair["pd"] == pytest.approx((2.6e-6 + 2.6e-6) / 2)
-    assert pair["ps"] == pytest.approx((2.8e-6 + 3.2e-6) / 2)
+    assert pair["as"] == pytest.approx((0.3e-12 + 0.3e-12) / 2)
+    assert pair["ad"] == pytest.approx((0.4e-12 + 0.5e-12) / 2)
+    assert pair["ps"] == pytest.approx((2.6e-6 + 2.6e-6) / 2)
+    assert pair["pd"] == pytest.approx((2.8e-6 + 3.2e-6) / 2)
+
+
+def test_written_netlist_does_not_depend_on_magic_order(tmp_path):
+    devices, capacitors = fingers.parse(CASES / "fingers_two_fingers.spice")
+    capacitors = capacitors + [("in", "vssa", 1e-15), ("mid", "out", 2e-15)]
+    texts = []
+    for order in (1, -1):
+        merged, others, _ = fingers.merge(devices[::order])
+        target = tmp_path / f"order{order}.spice"
+        ports = ["in", "out", "mid", "vssa"]
+        fingers.write(target, "two", ports, merged, others, capacitors[::order])
+        texts.append(target.read_text())
+    assert texts[0] == texts[1]
 
 
 def test_other_gate_is_not_merged():

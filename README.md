@@ -113,8 +113,8 @@ signoff sim of the same commit on a lightly loaded machine, so that one run sets
 whole run's length. Two cheaper splits were tried and not kept: running each transient
 at 5e-3 until 20 us and at 2e-3 after it read lock_low at 0.172% (ss_cold) and 0.233%
 (ff_hot), because the switch steps the ring's numerical frequency and the loop acquires
-again; and reltol 3e-3 took as long as 2e-3 for lock_low at ff_hot (54 minutes) and read
-0.0936%. A run that stops with "Timestep too small" is repeated first at 0.8 times its
+again; and reltol 3e-3 took as long as 2e-3 for lock_low (54 and 57 minutes at ff_hot
+and ss_cold) and read 0.0936% and 0.126%. A run that stops with "Timestep too small" is repeated first at 0.8 times its
 reltol and only then with gear at reltol 1e-3 and xtrtol 7; the bench prints
 `fallback_setting` (1 and 2 for those) and the reltol of the run it kept.
 
