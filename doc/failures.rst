@@ -590,8 +590,10 @@ Lock figures moved with the order of the extracted netlist
    are those of commit 0a452f0, lock_low at tt read 0.1089% at 2e-3 (0.0818% in the
    signoff sim of f0990dd), so lock_low_typical missed, and the second low-range
    mismatch sample read 381.7 ppm at 5e-3, so freq_low_mismatch missed; the first read
-   37.5 ppm. lock_low read 0.0861% and 0.0724% at ss_cold and ff_hot (0.0711% and
-   0.106% in the sims above), and lock_high at ss_cold and ff_hot 1.47% and 0.210%
+   37.5 ppm and the third 122.8 ppm. Run again on its own from that run's deck, the
+   second sample read 381.668 ppm once more, so one deck gives one figure. lock_low
+   read 0.0861% and 0.0724% at ss_cold and ff_hot (0.0711% and 0.106% in the sims
+   above), and lock_high at ss_cold and ff_hot 1.47% and 0.210%
    (figures from the run's folders; the run had not ended when this was written). The
    decks of that run and of the sims differ only in the order of the capacitors of the
    drawn blocks: Magic lists devices and capacitors in an order that changes from one

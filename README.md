@@ -33,24 +33,28 @@ loop simulates from their merged extraction. "Whole run" is the `.ci/run` of com
 5c61de4 on a clean clone with an empty HOME (75 minutes in all), which ended SIGNOFF FAIL
 on lock_high_typical (0.157% at tt) and freq_low (485 ppm at ff_hot), both read at the
 fast setting. Since then the preset replica tracks the corners and the lock runs take the
-split integration setting below. The last whole run, the clean-clone `.ci/run` of commit
-0a452f0 (114 minutes, 112 of them in `signoff run`), met lock_low at all three corners
-and failed only because lock_low still stood on the pending list; only its verdicts and
-the pending list it printed were read, so its figures do not appear here. The lock
-figures marked "sim" are `signoff sim` runs: of commit f0990dd (low range at 2e-3,
-supply current) and of commit 0a452f0 (lock_low at ss_cold and lock_high at tt, whose
-setting and circuit are those of the present state). Rows whose circuits did not change
+split integration setting below. The clean-clone `.ci/run` of commit 0a452f0 (114
+minutes, 112 of them in `signoff run`) met lock_low at all three corners and failed only because lock_low still stood on the
+pending list; only its verdicts were read. The last whole run, the clean-clone `.ci/run`
+of commit 063ecec (the same circuit and lock settings), missed lock_low_typical at tt
+and one low-range mismatch sample; its lock figures below are read from its run folders.
+Its decks and those of a sim of the same circuit differ only in the order of the drawn
+blocks' capacitors, which
+Magic changed from build to build until the extraction was written sorted; at these
+settings a lock transient's figures move with that order (doc/failures.rst, "Lock
+figures moved with the order of the extracted netlist"). The lock figures marked "sim"
+are `signoff sim` runs of commits f0990dd and 0a452f0. Rows whose circuits did not change
 keep the whole run's figures.
 
 | Row | Limit | tt | ss_cold | ff_hot | Source and status |
 |---|---|---|---|---|---|
-| lock_low, lock_low_typical: worst 8-cycle error from 24 us, 118 MHz | 0.1% | 0.0818% | 0.0711% | 0.106% | sim of f0990dd (tt, ff_hot) and of 0a452f0 (ss_cold) at 2e-3; 0.0936% at ff_hot in a sim of 0a452f0 at 3e-3; the whole run of 0a452f0 met it at all three corners (figures not read); met |
+| lock_low, lock_low_typical: worst 8-cycle error from 24 us, 118 MHz | 0.1% | 0.1089% | 0.0861% | 0.0724% | clean-clone run of 063ecec at 2e-3; sims of the same circuit read 0.0818% (tt, f0990dd), 0.0711% (ss_cold) and 0.106% (ff_hot, f0990dd); missed at tt, on the spread between builds (doc/failures.rst) |
 | lock_high, lock_high_typical: the same at 238 MHz | 0.1% | 0.0400% | 1.47% | 0.171% | sim of 0a452f0 at 2e-3 (tt, 104 minutes); lock_high jobs of the b57a1d2 clean-clone run at 5e-3 (corners); lock_high_typical met, pending at the corners |
-| freq_low: reference cycles 97 to 128 | 300 ppm | 29.8 ppm | 23.3 ppm | 7.5 ppm | sim of f0990dd (tt, ff_hot) and of 0a452f0 (ss_cold) at 2e-3; met |
+| freq_low: reference cycles 97 to 128 | 300 ppm | 12.2 ppm | 14.7 ppm | 43.3 ppm | clean-clone run of 063ecec at 2e-3; met |
 | freq_high | 300 ppm | 55.7 ppm | 10,246 ppm | 93.8 ppm | sim of 0a452f0 at 2e-3 (tt); lock_high jobs of the b57a1d2 clean-clone run (corners); pending (ss_cold: band not reached) |
-| preset_freq_low (project row): output over the 0.5 us before release against 118 MHz | 0 to 15% | +14.5% | -1.5% | +0.95% | a 2.05-us run of the lock deck at 2e-3 (tt), sim of 0a452f0 at 2e-3 (ss_cold) and at 3e-3 (ff_hot); pending |
-| preset_freq_high (project row): the same against 238 MHz | 0 to 15% | +14.0% | -7.3% | +7.0% | sim of 0a452f0 at 2e-3 (tt); curve deck held at vpre on the circuit of f0990dd (corners); pending (ss_cold: band not reached) |
-| freq_low_mismatch: 3 samples at tt | 300 ppm | 285.9, 12.0, 56.9 ppm | | | sim of dfe5120 at 5e-3, the present state's setting; met, the first sample 14 ppm inside |
+| preset_freq_low (project row): output over the 0.5 us before release against 118 MHz | 0 to 15% | +14.6% | -1.8% | +1.3% | clean-clone run of 063ecec at 2e-3; pending |
+| preset_freq_high (project row): the same against 238 MHz | 0 to 15% | +14.0% | -4.9% | +7.2% | sim of 0a452f0 at 2e-3 (tt); clean-clone run of 063ecec at 5e-3 (corners); pending (ss_cold: band not reached) |
+| freq_low_mismatch: 3 samples at tt | 300 ppm | 37.5, 381.7, 122.8 ppm | | | clean-clone run of 063ecec at 5e-3; missed by the second sample (285.9, 12.0 and 56.9 ppm in a sim of dfe5120) |
 | freq_high_mismatch: 3 samples at tt | 300 ppm | 124, 54.1, 61.3 ppm | | | whole run of 5c61de4; the present state's runs had not finished |
 | cp_mismatch: mean + 3 sigma of 30 samples, extracted pump | 8% (stretch 3%) | | worst 2.82% (125 C) | | whole run, every corner and both ends; met, stretch met |
 | band_low, band_high: best code's margin, -40 / 125 C | 0% | low 60.1 / 27.6%, high 19.0 / 31.3% | low 9.0 / 28.5%, high -6.1 / 4.1% | low 53.8 / 19.5%, high 37.6 / 21.6% | whole run; band_high pending at ss_cold |
@@ -224,4 +228,8 @@ That table is from the run before the split integration setting. The clean-clone
 commit 0a452f0, at the split, took 112 minutes in `signoff run` and did not print the
 table, because it failed on the pending list. Its longest job, lock_high at tt at
 reltol 2e-3, took 104 minutes in a signoff sim of that commit, and lock_low at 2e-3
-49 to 54 minutes (signoff sims of f0990dd and 0a452f0).
+49 to 54 minutes (signoff sims of f0990dd and 0a452f0). In the clean-clone run of
+063ecec, with two more simulations on the machine for its second hour, the lock_low
+corner runs at 2e-3 took 69 to 73 minutes, the low-range samples at 5e-3 37 to 44
+minutes and the lock_high corner runs at 5e-3 74 and 76 minutes (the benches'
+`sim_wall_s`).
