@@ -591,9 +591,12 @@ Lock figures moved with the order of the extracted netlist
    signoff sim of f0990dd), so lock_low_typical missed, and the second low-range
    mismatch sample read 381.7 ppm at 5e-3, so freq_low_mismatch missed; the first read
    37.5 ppm and the third 122.8 ppm. Run again on its own from that run's deck, the
-   second sample read 381.668 ppm once more, so one deck gives one figure. lock_low
+   second sample read 381.668 ppm once more, so one deck gives one figure, and from the
+   same deck at 2e-3 it read 10.5 ppm, with 0.112% in the 8-cycle row and lock at 25 us,
+   so its miss comes from the 5e-3 setting. lock_low
    read 0.0861% and 0.0724% at ss_cold and ff_hot (0.0711% and 0.106% in the sims
-   above), and lock_high at ss_cold and ff_hot 1.47% and 0.210%
+   above), lock_high at tt 0.0408% and 27.1 ppm in 107 minutes at 2e-3, lock_high at
+   ss_cold and ff_hot 1.47% and 0.210%, and the first high-range sample 181.3 ppm
    (figures from the run's folders; the run had not ended when this was written). The
    decks of that run and of the sims differ only in the order of the capacitors of the
    drawn blocks: Magic lists devices and capacitors in an order that changes from one

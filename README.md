@@ -49,13 +49,13 @@ keep the whole run's figures.
 | Row | Limit | tt | ss_cold | ff_hot | Source and status |
 |---|---|---|---|---|---|
 | lock_low, lock_low_typical: worst 8-cycle error from 24 us, 118 MHz | 0.1% | 0.1089% | 0.0861% | 0.0724% | clean-clone run of 063ecec at 2e-3; sims of the same circuit read 0.0818% (tt, f0990dd), 0.0711% (ss_cold) and 0.106% (ff_hot, f0990dd); missed at tt, on the spread between builds (doc/failures.rst) |
-| lock_high, lock_high_typical: the same at 238 MHz | 0.1% | 0.0400% | 1.47% | 0.171% | sim of 0a452f0 at 2e-3 (tt, 104 minutes); lock_high jobs of the b57a1d2 clean-clone run at 5e-3 (corners); lock_high_typical met, pending at the corners |
+| lock_high, lock_high_typical: the same at 238 MHz | 0.1% | 0.0408% | 1.47% | 0.210% | clean-clone run of 063ecec, tt at 2e-3 (107 minutes), the corners at 5e-3; lock_high_typical met, pending at the corners |
 | freq_low: reference cycles 97 to 128 | 300 ppm | 12.2 ppm | 14.7 ppm | 43.3 ppm | clean-clone run of 063ecec at 2e-3; met |
-| freq_high | 300 ppm | 55.7 ppm | 10,246 ppm | 93.8 ppm | sim of 0a452f0 at 2e-3 (tt); lock_high jobs of the b57a1d2 clean-clone run (corners); pending (ss_cold: band not reached) |
+| freq_high | 300 ppm | 27.1 ppm | 10,943 ppm | 312.9 ppm | clean-clone run of 063ecec; pending (ss_cold: band not reached; ff_hot at 5e-3) |
 | preset_freq_low (project row): output over the 0.5 us before release against 118 MHz | 0 to 15% | +14.6% | -1.8% | +1.3% | clean-clone run of 063ecec at 2e-3; pending |
 | preset_freq_high (project row): the same against 238 MHz | 0 to 15% | +14.0% | -4.9% | +7.2% | sim of 0a452f0 at 2e-3 (tt); clean-clone run of 063ecec at 5e-3 (corners); pending (ss_cold: band not reached) |
 | freq_low_mismatch: 3 samples at tt | 300 ppm | 37.5, 381.7, 122.8 ppm | | | clean-clone run of 063ecec at 5e-3; missed by the second sample (285.9, 12.0 and 56.9 ppm in a sim of dfe5120) |
-| freq_high_mismatch: 3 samples at tt | 300 ppm | 124, 54.1, 61.3 ppm | | | whole run of 5c61de4; the present state's runs had not finished |
+| freq_high_mismatch: 3 samples at tt | 300 ppm | 181.3 ppm (first sample) | | | clean-clone run of 063ecec at 5e-3; the other two had not ended when this was written (124, 54.1 and 61.3 ppm in the whole run of 5c61de4) |
 | cp_mismatch: mean + 3 sigma of 30 samples, extracted pump | 8% (stretch 3%) | | worst 2.82% (125 C) | | whole run, every corner and both ends; met, stretch met |
 | band_low, band_high: best code's margin, -40 / 125 C | 0% | low 60.1 / 27.6%, high 19.0 / 31.3% | low 9.0 / 28.5%, high -6.1 / 4.1% | low 53.8 / 19.5%, high 37.6 / 21.6% | whole run; band_high pending at ss_cold |
 | supply_current: locked at 240 MHz, cycles 57 to 64 | 1,100 uA | 443.1 uA | | | sim of f0990dd, output 0.035% from 240 MHz; met |
@@ -230,6 +230,6 @@ table, because it failed on the pending list. Its longest job, lock_high at tt a
 reltol 2e-3, took 104 minutes in a signoff sim of that commit, and lock_low at 2e-3
 49 to 54 minutes (signoff sims of f0990dd and 0a452f0). In the clean-clone run of
 063ecec, with two more simulations on the machine for its second hour, the lock_low
-corner runs at 2e-3 took 69 to 73 minutes, the low-range samples at 5e-3 37 to 44
+corner runs at 2e-3 took 69 to 73 minutes, lock_high at tt at 2e-3 107 minutes, the low-range samples at 5e-3 37 to 44
 minutes and the lock_high corner runs at 5e-3 74 and 76 minutes (the benches'
 `sim_wall_s`).
