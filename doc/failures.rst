@@ -596,8 +596,10 @@ Lock figures moved with the order of the extracted netlist
    so its miss comes from the 5e-3 setting. lock_low
    read 0.0861% and 0.0724% at ss_cold and ff_hot (0.0711% and 0.106% in the sims
    above), lock_high at tt 0.0408% and 27.1 ppm in 107 minutes at 2e-3, lock_high at
-   ss_cold and ff_hot 1.47% and 0.210%, and the first high-range sample 181.3 ppm
-   (figures from the run's folders; the run had not ended when this was written). The
+   ss_cold and ff_hot 1.47% and 0.210%, and the high-range samples 181.3, 44.6 and
+   204.1 ppm. The run ended SIGNOFF FAIL on lock_low_typical, lock_low and
+   freq_low_mismatch, every other miss being pending, after 124 minutes in
+   ``signoff run`` with two more simulations on the machine for its second hour. The
    decks of that run and of the sims differ only in the order of the capacitors of the
    drawn blocks: Magic lists devices and capacitors in an order that changes from one
    build to the next (the values are the same), and a long lock transient at these

@@ -36,8 +36,11 @@ fast setting. Since then the preset replica tracks the corners and the lock runs
 split integration setting below. The clean-clone `.ci/run` of commit 0a452f0 (114
 minutes, 112 of them in `signoff run`) met lock_low at all three corners and failed only because lock_low still stood on the
 pending list; only its verdicts were read. The last whole run, the clean-clone `.ci/run`
-of commit 063ecec (the same circuit and lock settings), missed lock_low_typical at tt
-and one low-range mismatch sample; its lock figures below are read from its run folders.
+of commit 063ecec (the same circuit and lock settings), ended SIGNOFF FAIL on
+lock_low_typical and lock_low at tt and on one low-range mismatch sample (freq_low_mismatch),
+all other misses being on the pending list; its `signoff run` took 124 minutes, with two
+more simulations on the machine for its second hour. Its lock and supply-current figures
+below are read from its run folders.
 Its decks and those of a sim of the same circuit differ only in the order of the drawn
 blocks' capacitors, which
 Magic changed from build to build until the extraction was written sorted; at these
@@ -55,10 +58,10 @@ keep the whole run's figures.
 | preset_freq_low (project row): output over the 0.5 us before release against 118 MHz | 0 to 15% | +14.6% | -1.8% | +1.3% | clean-clone run of 063ecec at 2e-3; pending |
 | preset_freq_high (project row): the same against 238 MHz | 0 to 15% | +14.0% | -4.9% | +7.2% | sim of 0a452f0 at 2e-3 (tt); clean-clone run of 063ecec at 5e-3 (corners); pending (ss_cold: band not reached) |
 | freq_low_mismatch: 3 samples at tt | 300 ppm | 37.5, 381.7, 122.8 ppm | | | clean-clone run of 063ecec at 5e-3; missed by the second sample (285.9, 12.0 and 56.9 ppm in a sim of dfe5120) |
-| freq_high_mismatch: 3 samples at tt | 300 ppm | 181.3 ppm (first sample) | | | clean-clone run of 063ecec at 5e-3; the other two had not ended when this was written (124, 54.1 and 61.3 ppm in the whole run of 5c61de4) |
+| freq_high_mismatch: 3 samples at tt | 300 ppm | 181.3, 44.6, 204.1 ppm | | | clean-clone run of 063ecec at 5e-3; met |
 | cp_mismatch: mean + 3 sigma of 30 samples, extracted pump | 8% (stretch 3%) | | worst 2.82% (125 C) | | whole run, every corner and both ends; met, stretch met |
 | band_low, band_high: best code's margin, -40 / 125 C | 0% | low 60.1 / 27.6%, high 19.0 / 31.3% | low 9.0 / 28.5%, high -6.1 / 4.1% | low 53.8 / 19.5%, high 37.6 / 21.6% | whole run; band_high pending at ss_cold |
-| supply_current: locked at 240 MHz, cycles 57 to 64 | 1,100 uA | 443.1 uA | | | sim of f0990dd, output 0.035% from 240 MHz; met |
+| supply_current: locked at 240 MHz, cycles 57 to 64 | 1,100 uA | 442.9 uA | | | clean-clone run of 063ecec, output 0.021% from 240 MHz; met |
 | vco_start, -40 and 125 C | 0.35 V | 0 V | 0 V | 0 V | whole run; met (the ring runs on its floor current) |
 | idle_buffer_stability, extracted follower: least over four pump states and 0.35 to 0.75 V, -40 / 125 C | 60 deg | 81.1 / 71.3 deg | 86.2 / 75.9 deg | 76.1 / 66.8 deg | whole run; met |
 | preset_settled (project row) | 5 mV | 0.52 mV | 1.74 mV | 0.37 mV | sim of the corner-tracking replica (circuit of f0990dd); met |
