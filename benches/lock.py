@@ -82,18 +82,20 @@ R1 = FILTER_R1
 def run_lock(workdir, case, code, env, setting):
     """Run the lock deck, retrying a run that stops with "Timestep too small"; the index
     into attempts() of the run kept, and its setting."""
-    tries = attempts(setting)
-    for fallback, current in enumerate(tries):
+    *retries, last = attempts(setting)
+    for fallback, current in enumerate(retries):
         write_params(workdir / "lock.params", case, code, env, current)
         try:
             run_deck(workdir / "lock.sp", workdir / "lock.log")
             return fallback, current
         except RuntimeError:
             text = (workdir / "lock.log").read_text(errors="replace")
-            if "Timestep too small" not in text or fallback == len(tries) - 1:
+            if "Timestep too small" not in text:
                 raise
             (workdir / "lock.log").rename(workdir / f"lock_stopped{fallback}.log")
-    raise AssertionError("unreachable")
+    write_params(workdir / "lock.params", case, code, env, last)
+    run_deck(workdir / "lock.sp", workdir / "lock.log")
+    return len(retries), last
 
 
 def write_params(path, case, code, env, setting):
