@@ -1,15 +1,16 @@
-# Logic co-simulation library for ngspice and the testbench against the reference
+# Logic co-simulation library for ngspice, the testbench against the reference and the reset test
 
 LOGIC_RTL := logic/sdm.sv logic/mmd.sv logic/fracn_logic.sv
 LOGIC_BUILD := build/logic
 VERILATOR ?= verilator
 NGSPICE ?= ngspice
+IVERILOG ?= iverilog
 # vlnggen ships with ngspice, under share/ngspice/scripts beside its bin folder
 VLNGGEN ?= $(abspath $(dir $(shell command -v $(NGSPICE)))/../share/ngspice/scripts/vlnggen)
 
 .PHONY: logic logic-lint
 
-logic: $(LOGIC_BUILD)/fracn_logic.so $(LOGIC_BUILD)/fracn_logic_tb
+logic: $(LOGIC_BUILD)/fracn_logic.so $(LOGIC_BUILD)/fracn_logic_tb $(LOGIC_BUILD)/fracn_logic_reset_tb
 
 logic-lint: $(LOGIC_BUILD)/lint.ok
 
@@ -39,4 +40,12 @@ $(LOGIC_BUILD)/fracn_logic_tb: $(LOGIC_BUILD)/lint.ok logic/fracn_logic_tb.sv lo
 	$(VERILATOR) --binary --timing --timescale 1ns/1ps --build-jobs 2 --top-module fracn_logic_tb \
 		--Mdir $(LOGIC_BUILD)/tb -o fracn_logic_tb $(LOGIC_RTL) logic/fracn_logic_tb.sv
 	cp $(LOGIC_BUILD)/tb/fracn_logic_tb $@.new
+	mv $@.new $@
+
+# Icarus starts every register at x, which the reset test needs. It warns that the
+# always_comb blocks of sdm.sv are sensitive to whole vectors, which does not change
+# what they compute.
+$(LOGIC_BUILD)/fracn_logic_reset_tb: $(LOGIC_RTL) logic/fracn_logic_reset_tb.sv logic/logic.mk
+	mkdir -p $(LOGIC_BUILD)
+	$(IVERILOG) -g2012 -s fracn_logic_reset_tb -o $@.new $(LOGIC_RTL) logic/fracn_logic_reset_tb.sv
 	mv $@.new $@

@@ -1,6 +1,5 @@
 """Modulator reference and the RTL divider against it."""
 
-import subprocess
 import sys
 from pathlib import Path
 
@@ -13,10 +12,10 @@ sys.path.insert(0, str(ROOT / "logic"))
 
 import sdm_reference as reference  # noqa: E402
 
-TESTBENCH = ROOT / "build" / "logic" / "fracn_logic_tb"
-RTL = [ROOT / "logic" / name for name in ("sdm.sv", "mmd.sv", "fracn_logic.sv", "fracn_logic_tb.sv")]
+sys.path.insert(0, str(ROOT))
 
-EDGE_WORDS = [0, 1, 32767, 32768, 65535]
+from meas import logic  # noqa: E402
+
 SPREAD_WORDS = [0, 1, 2, 100, 256, 4096, 16384, 32767, 32768, 32769, 33024, 49152, 61440, 65534, 65535]
 
 
@@ -127,42 +126,15 @@ def test_output_spectrum_follows_rounded_ntf(frac):
 
 # RTL against the reference
 
-def run_testbench(n_int, frac, cycles):
-    if not TESTBENCH.exists():
-        pytest.fail(f"{TESTBENCH.relative_to(ROOT)} is missing; build it with make logic")
-    if TESTBENCH.stat().st_mtime < max(path.stat().st_mtime for path in RTL):
-        pytest.fail(f"{TESTBENCH.relative_to(ROOT)} is older than the RTL; rebuild it with make logic")
-
-    result = subprocess.run([str(TESTBENCH), f"+n_int={n_int}", f"+frac={frac}", f"+cycles={cycles}"],
-                            capture_output=True, text=True, timeout=120, cwd=ROOT)
-    assert result.returncode == 0, result.stderr
-
-    steps, periods = [], []
-    for line in result.stdout.splitlines():
-        fields = line.split()
-        if fields and fields[0] == "step":
-            steps.append((int(fields[2]), int(fields[3])))
-        elif fields and fields[0] == "period":
-            periods.append(int(fields[2]))
-    assert len(periods) == cycles, result.stdout[-2000:]
-    return np.array(steps), np.array(periods)
-
-
 def compare(n_int, frac, cycles):
-    steps, periods = run_testbench(n_int, frac, cycles)
-    expected = reference.run(n_int, frac, cycles)
-
-    assert periods.tolist() == expected.m.tolist()
-    # the modulator steps once more than the divider closes periods before the bench stops
-    assert len(steps) == cycles + 1
-    assert steps[:cycles, 0].tolist() == expected.y.tolist()
-    assert np.array_equal(steps[:cycles, 1], np.round(expected.quantizer_input * reference.ONE))
+    steps, periods = logic.run_testbench(n_int, frac, cycles)
+    assert not logic.differs(n_int, frac, steps, periods)
 
 
 @pytest.mark.parametrize("n_int", [15, 60])
-@pytest.mark.parametrize("frac", EDGE_WORDS)
+@pytest.mark.parametrize("frac", logic.EDGE_WORDS)
 def test_rtl_edge_words(n_int, frac):
-    compare(n_int, frac, 600)
+    compare(n_int, frac, logic.EDGE_CYCLES)
 
 
 def test_rtl_random_words():
@@ -173,7 +145,7 @@ def test_rtl_random_words():
         compare(n_int, frac, 400)
 
 
-@pytest.mark.parametrize("n_int, frac, modulus, cycles", [(15, 997, 12, 1100), (60, 22931, 64, 2200)])
+@pytest.mark.parametrize("n_int, frac, modulus, cycles", logic.MODULUS_ENDS)
 def test_rtl_reaches_the_modulus_ends(n_int, frac, modulus, cycles):
     assert modulus in reference.run(n_int, frac, cycles).m
     compare(n_int, frac, cycles)
@@ -184,5 +156,5 @@ def test_rtl_long_run():
 
 
 def test_testbench_catches_a_wrong_word():
-    steps, periods = run_testbench(30, 4097, 200)
-    assert periods.tolist() != reference.run(30, 4096, 200).m.tolist()
+    steps, periods = logic.run_testbench(30, 4097, 200)
+    assert logic.differs(30, 4096, steps, periods)
