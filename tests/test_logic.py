@@ -158,3 +158,9 @@ def test_rtl_long_run():
 def test_testbench_catches_a_wrong_word():
     steps, periods = logic.run_testbench(30, 4097, 200)
     assert logic.differs(30, 4096, steps, periods)
+
+
+def test_rtl_reset_leaves_no_unknown_output():
+    counts, periods = logic.run_reset_test(15, 997, 2000)
+    assert counts == dict.fromkeys(logic.RESET_BITS, 0)
+    assert periods > 100
