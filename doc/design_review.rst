@@ -75,8 +75,8 @@ First review (DR1 to DR16)
      - Undithered words fall into periodic patterns with lines of -12 to -35 dBc.
      - Blocks spur rows
      - LFSR dither at the quantizer input, in the RTL and the bit-exact reference.
-     - RTL against the reference (tests/test_logic.py). Spur rows and their measurement
-       tests are not built yet: the model.
+     - RTL against the reference (logic bench, row logic_bit_exact). Spur rows and their
+       measurement tests are not built yet: the model.
    * - DR9
      - The kit's Verilog flip-flops never leave reset in Verilator, so a synthesized
        divider in d_cosim never toggles.
@@ -93,7 +93,7 @@ First review (DR1 to DR16)
        to be cut to a quarter of a step's half (plus or minus 0.25 in units of y) to keep
        the quantizer input under 8, and x = 0 still falls into a period-4 pattern with it
        (doc/failures.rst).
-     - Lock rows; RTL against the reference (tests/test_logic.py).
+     - Lock rows; RTL against the reference (logic bench, row logic_bit_exact).
    * - DR11
      - The plan's run-time table already reached 213 CPU minutes, and faults on long
        benches would add up to 160 more.

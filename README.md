@@ -69,6 +69,8 @@ keep the whole run's figures.
 | pfd_reset_delay (project row), extracted, -40 / 125 C | 250 to 500 ps | 334.4 / 364.8 ps | 437.0 / 477.1 ps | 269.4 / 281.3 ps | whole run; met |
 | pfd_skew (project row), extracted, -40 / 125 C | 30 ps | 11.8 / 15.3 ps | 15.6 / 19.7 ps | 10.8 / 13.3 ps | whole run; met |
 | oneshot_width, oneshot_end (project rows), -40 / 125 C | 60 to 100 ns, end after 0 | 79.1 / 77.9 ns, end 18.9 ns or later at every corner | 80.8 / 78.4 ns | 77.9 / 75.5 ns | whole run; met |
+| logic_bit_exact: RTL against the bit-exact reference, words that differ | 0 | 0 of 36 | | | signoff sim of commit 8411791 (no corner); met |
+| logic_reset: output bits unknown after reset, Icarus | 0 | 0 of 5 | | | signoff sim of commit 8411791 (no corner); met |
 
 In the whole run of 5c61de4 the three tt mismatch samples of lock_high read the 8-cycle
 error at 0.202, 0.105 and 0.060%, so at the fast setting the tt reading of
@@ -138,6 +140,23 @@ that falls as the chip warms, with larger trim steps, which met band_high at eve
 and locked the high range at ss_cold (0.082%, 38.7 ppm) but raised the gain at tt, where
 lock_high read 0.1006% against its 0.1% row.
 
+### Logic
+
+The divider and modulator RTL (`logic/`) is checked by the `logic` bench
+(`benches/logic.py`). It runs the Verilator testbench on 36 words and compares every
+divider period, modulator output and quantizer input with the bit-exact Python reference
+(`logic/sdm_reference.py`): the edge words 0, 1, 32767, 32768 and 65535 at N = 15 and
+60, two words that reach the moduli 12 and 64, and 24 random words from a fixed seed.
+The same bench runs the reset test in Icarus, which starts with every register unknown,
+holds rst_n low for five clocks and counts the bits of the divider output and of the
+modulator's level and advance that are still unknown at any clock edge after release, over
+20,000 to 140,000 VCO clocks at five words. Icarus warns that the `always_comb` blocks
+of `sdm.sv` are sensitive to whole vectors, which does not change what they compute.
+A planted fault (the divider's counter reloaded with the modulus instead of one less)
+is caught by the bench, which reads 36 of 36 words wrong under it (a run of the bench on
+a patched copy, and the faulted half of `signoff run --only faults` on a scratch clone;
+that command's clean half was stopped because it starts the lock transients).
+
 ### Drawn blocks
 
 The PFD, charge pump and idle-node follower are drawn in Magic by one script
@@ -191,9 +210,9 @@ prints.
 |---|---|
 | `analog/` | One hand-written SPICE subcircuit for each block, and the analog top level `fracn.sp` |
 | `layout/` | The Magic script that draws the PFD, pump and follower, and its make fragment |
-| `logic/` | Divider and modulator RTL, the bit-exact Python reference, and the d_cosim wrapper |
+| `logic/` | Divider and modulator RTL, the bit-exact Python reference, the d_cosim wrapper, the Verilator testbench and the Icarus reset test |
 | `benches/` | ngspice decks and command benches named as the rows of the limits, and the crossed-corner configuration |
-| `meas/` | Measurements in Python (edge frequency, 8-cycle windows, trim search, pump mismatch, loop-break phase margin) |
+| `meas/` | Measurements in Python (edge frequency, 8-cycle windows, trim search, pump mismatch, loop-break phase margin, RTL against the reference) |
 | `tests/` | Tests of the measurements and the logic, their inputs in `tests/cases/`, planted faults in `tests/faults/` |
 | `signoff/` | The sign-off configurations, the copy of the locked limits, and the pending list |
 | `doc/` | Design review, design failures, plots and the scripts that make them |
