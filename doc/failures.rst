@@ -614,6 +614,23 @@ Lock figures moved with the order of the extracted netlist
    their margins, which the CI time does not hold at the present cost of a lock
    transient.
 
+The clean setting does not fit the CI time
+   The reference setting (gear, reltol 2e-4, ``xtrtol=7``) read lock_low at tt in 67
+   minutes (note "Lock deck integration chosen again on the current circuit"), and
+   lock_high runs twice the VCO cycles, so one lock_high run at that setting takes about
+   134 minutes, past CI's 120 by itself. Every cheaper setting tried missed the 50 ppm and
+   1 mV agreement with it: gear at 2e-3, gear at 5e-4 and 1e-3 with ``xtrtol=7``, and
+   trapezoidal steps at 1e-3 and 2e-3. A 0.3-us piece of the lock deck at tt (hand run of
+   the deck of the clean-clone run of 063ecec) holds 166 PSP transistors and 19 rppd
+   resistors as compiled devices in 791 equations, and took 1.2 ms a Newton iteration,
+   87% of it in device loading. The time of a run is therefore the number of devices
+   times the iterations, and the iterations follow from the ring's edges (about 60 time
+   points a VCO cycle at trtol 1). The reference would fit only with about 1.4 times
+   fewer device evaluations, about 50 fewer transistors in the loop, which no block can
+   give without a redesign. Not fixed: the whole run keeps the split of trapezoidal
+   steps at 2e-3 and 5e-3, which met lock_low_typical and lock_high_typical in the CI run
+   of commit f7d985c (its figures were not kept) but is not a clean setting.
+
 Loop gain set by the filter
    With the planned filter the lock benches read a crossover of 230 kHz in the low range at
    tt (g = 1.48), against the 0.7 to 1.2 window (design review FC3). R1 went from 4.8 to
