@@ -1,10 +1,11 @@
 # fracn: build, typical lock and tests
 .PHONY: all lock test crossed clean
 
-all: logic layout extracted
+all: logic layout extracted flow
 
 include logic/logic.mk
 include layout/layout.mk
+include flow/flow.mk
 
 # the main job: both ranges locked at the typical corner
 lock: all

@@ -164,6 +164,39 @@ The figures are from `signoff run` of each block's configuration on commits e6f6
 idlebuf) and 1d811b2 (pfd). The merged pump reads the same UP current as Magic's finger
 netlist, and its mismatch spread over 60 samples at tt is within 3% of the schematic's.
 
+### Logic flow
+
+The divider and modulator go from RTL to a routed layout in the stock OpenROAD flow
+scripts on ihp-sg13g2. `make flow` runs `flow/run.sh` into `build/flow`, which took
+11 minutes on two cores here (10.3 minutes of flow, most of it detailed routing, and
+46 s of KLayout DRC). The constraints in `flow/fracn_logic.sdc` put the VCO clock on
+pins_in[23] at 2.5 ns (400 MHz) with a 5% derate, and give the control words, the reset
+and div 0.5 ns of input or output delay. The modulator's registers load only on advance,
+once in every divider cycle of 12 VCO cycles or more, so paths among them, from level
+and n_int to the divider's reload registers, and from frac to the modulator get 12
+cycles for setup. The path from the divider's count through advance to the modulator's
+enables stays single-cycle.
+
+The flow bench (`benches/flow.py`) reads that build rather than running the flow,
+because the flow alone fills the time that the logic and flow benches share, and
+`make all` builds it ahead of the sign-off run. It fails when a source is newer than
+the build. It times the routed database with the flow's extracted SPEF in one OpenROAD
+session for each corner, the stdcell Liberty at 1.08 V and 125 C (slow) and at 1.32 V
+and -40 C (fast), with a 5% derate early and late. The violations are the router's
+count after its last iteration, the nets failing the router's final antenna check, and
+every marker of the kit's minimal KLayout deck. That deck runs with its global density
+rules off, because they judge a finished chip. With them on, the unfilled block read
+14 markers, all of them density or coverage rules.
+
+| Figure | Slow | Fast | Limit |
+|---|---|---|---|
+| Setup slack | 0.262 ns | 1.485 ns | 0 ns or more |
+| Hold slack | 0.201 ns | 0.035 ns | 0 ns or more |
+| Violations (route, antenna, DRC) | 0, 0, 0 | | 0 |
+| Clock | 400 MHz | | 400 MHz or more |
+
+The figures are from `signoff sim` of the flow bench on the build of `make flow`.
+
 ## Use
 
 Two commands do everything, from a fresh clone:
@@ -192,6 +225,7 @@ prints.
 | `analog/` | One hand-written SPICE subcircuit for each block, and the analog top level `fracn.sp` |
 | `layout/` | The Magic script that draws the PFD, pump and follower, and its make fragment |
 | `logic/` | Divider and modulator RTL, the bit-exact Python reference, and the d_cosim wrapper |
+| `flow/` | The OpenROAD flow configuration, constraints, run script and timing script of the logic |
 | `benches/` | ngspice decks and command benches named as the rows of the limits, and the crossed-corner configuration |
 | `meas/` | Measurements in Python (edge frequency, 8-cycle windows, trim search, pump mismatch, loop-break phase margin) |
 | `tests/` | Tests of the measurements and the logic, their inputs in `tests/cases/`, planted faults in `tests/faults/` |
