@@ -1,4 +1,4 @@
-"""Routed fracn_logic from build/flow: slack at the slow and fast corners, violations and clock."""
+"""fracn_logic through the flow in the run folder: slack at the slow and fast corners, violations and clock."""
 import math
 import os
 import re
@@ -8,7 +8,6 @@ import xml.etree.ElementTree as ElementTree
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
-WORK = ROOT / "build" / "flow"
 DESIGN = "fracn_logic"
 SDC = ROOT / "flow" / "fracn_logic.sdc"
 TIMING_TCL = ROOT / "flow" / "timing.tcl"
@@ -21,6 +20,9 @@ LIBERTY = {
     "fast": "sg13g2_stdcell_fast_1p32V_m40C.lib",
 }
 TIMING_KEYS = ("period_ns", "setup_slack_ns", "hold_slack_ns")
+
+# The flow takes about 11 minutes on two cores
+FLOW_TIMEOUT_S = 45 * 60
 
 # OpenSTA gives 1e30 where no path is timed
 LARGEST_SLACK_NS = 1000.0
@@ -186,10 +188,23 @@ def measure(work, log_dir):
     return figures
 
 
+def run_flow(work):
+    try:
+        run = subprocess.run([str(ROOT / "flow" / "run.sh"), str(work)], cwd=ROOT,
+                             capture_output=True, text=True, timeout=FLOW_TIMEOUT_S)
+    except (OSError, subprocess.TimeoutExpired) as error:
+        raise FlowError(f"flow/run.sh: {error}") from None
+    print(run.stdout, end="")
+    if run.returncode != 0:
+        raise FlowError(f"flow/run.sh exited with {run.returncode}:\n{run.stderr[-2000:]}")
+
+
 def main():
     log_dir = Path(os.environ.get("SIGNOFF_DIR", "."))
+    work = log_dir / "flow"
     try:
-        figures = measure(WORK, log_dir)
+        run_flow(work)
+        figures = measure(work, log_dir)
     except FlowError as error:
         print(f"flow: {error}", file=sys.stderr)
         return 1

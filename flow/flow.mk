@@ -8,4 +8,3 @@ flow: build/flow/flow.ok
 
 build/flow/flow.ok: $(FLOW_SOURCES)
 	flow/run.sh build/flow
-	touch $@

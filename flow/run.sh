@@ -35,3 +35,5 @@ klayout -zz -rd in_gds="$(ls "$work"/results/*/fracn_logic/base/6_final.gds)" \
     -r "$FLOW_HOME/platforms/ihp-sg13g2/drc/sg13g2_minimal.lydrc" > "$work/drc.log" 2>&1 \
     || { tail -n 40 "$work/drc.log"; echo "KLayout DRC failed" >&2; exit 1; }
 echo "flow step drc: $((SECONDS - start)) s"
+
+touch "$work/flow.ok"

@@ -71,6 +71,9 @@ keep the whole run's figures.
 | oneshot_width, oneshot_end (project rows), -40 / 125 C | 60 to 100 ns, end after 0 | 79.1 / 77.9 ns, end 18.9 ns or later at every corner | 80.8 / 78.4 ns | 77.9 / 75.5 ns | whole run; met |
 | logic_bit_exact: RTL against the bit-exact reference, words that differ | 0 | 0 of 36 | | | signoff sim of commit 8411791 (no corner); met |
 | logic_reset: output bits unknown after reset, Icarus | 0 | 0 of 5 | | | signoff sim of commit 8411791 (no corner); met |
+| flow_setup, flow_hold: routed logic, worst slack over the slow and fast corners with a 5% derate | 0 ns | setup 0.262 ns, hold 0.035 ns | | | signoff sim of the flow bench (commit 23a7d2c, no corner); met |
+| flow_violations: detailed route, antenna and KLayout DRC (density rules off) | 0 | 0 | | | same run; met |
+| flow_clock | 400 MHz | 400 MHz | | | same run; met |
 
 In the whole run of 5c61de4 the three tt mismatch samples of lock_high read the 8-cycle
 error at 0.202, 0.105 and 0.060%, so at the fast setting the tt reading of
@@ -186,9 +189,9 @@ netlist, and its mismatch spread over 60 samples at tt is within 3% of the schem
 ### Logic flow
 
 The divider and modulator go from RTL to a routed layout in the stock OpenROAD flow
-scripts on ihp-sg13g2. `make flow` runs `flow/run.sh` into `build/flow`, which took
-11 minutes on two cores here (10.3 minutes of flow, most of it detailed routing, and
-46 s of KLayout DRC). The constraints in `flow/fracn_logic.sdc` put the VCO clock on
+scripts on ihp-sg13g2. `flow/run.sh` runs it into a folder of its own (`make flow` into
+`build/flow`), which took 11 minutes on two cores here (10.3 minutes of flow, most of it
+detailed routing, and 46 s of KLayout DRC). The constraints in `flow/fracn_logic.sdc` put the VCO clock on
 pins_in[23] at 2.5 ns (400 MHz) with a 5% derate, and give the control words, the reset
 and div 0.5 ns of input or output delay. The modulator's registers load only on advance,
 once in every divider cycle of 12 VCO cycles or more, so paths among them, from level
@@ -196,10 +199,8 @@ and n_int to the divider's reload registers, and from frac to the modulator get 
 cycles for setup. The path from the divider's count through advance to the modulator's
 enables stays single-cycle.
 
-The flow bench (`benches/flow.py`) reads that build rather than running the flow,
-because the flow alone fills the time that the logic and flow benches share, and
-`make all` builds it ahead of the sign-off run. It fails when a source is newer than
-the build. It times the routed database with the flow's extracted SPEF in one OpenROAD
+The flow bench (`benches/flow.py`) runs the flow in its run folder, beside the lock
+transients of the whole run, so its 11 minutes do not add to the run's length. It times the routed database with the flow's extracted SPEF in one OpenROAD
 session for each corner, the stdcell Liberty at 1.08 V and 125 C (slow) and at 1.32 V
 and -40 C (fast), with a 5% derate early and late. The violations are the router's
 count after its last iteration, the nets failing the router's final antenna check, and
@@ -214,7 +215,7 @@ rules off, because they judge a finished chip. With them on, the unfilled block 
 | Violations (route, antenna, DRC) | 0, 0, 0 | | 0 |
 | Clock | 400 MHz | | 400 MHz or more |
 
-The figures are from `signoff sim` of the flow bench on the build of `make flow`.
+The figures are from `signoff sim` of the flow bench on the build of `make flow` (commit 23a7d2c).
 
 ## Use
 
