@@ -230,10 +230,13 @@ Two commands do everything, from a fresh clone:
 `make crossed` runs each short block bench at the crossed corners of
 `benches/crossed.toml` (slow transistors hot at 1.32 V, fast ones cold at 1.08 V, the
 skewed corners at both ends, passives against transistors). It is not part of CI.
+`make flow` runs the logic's flow by hand into `build/flow`, as the flow bench does in
+its own run folder.
 
 The project needs the `signoff` command, which is the project's sign-off, together with
-ngspice 45 with d_cosim, Verilator 5, Magic 8.3, KLayout's Python module in
-`$PYTHON_EXE`, the IHP SG13G2 PDK under `$PDK_ROOT` and Python 3.11. Only a run of
+ngspice 45 with d_cosim, Verilator 5, Icarus Verilog, Magic 8.3, KLayout with its Python
+module in `$PYTHON_EXE`, Yosys with read_slang, OpenROAD and the OpenROAD flow scripts
+in `$FLOW_HOME`, the IHP SG13G2 PDK under `$PDK_ROOT` and Python 3.11. Only a run of
 `signoff run` whose last line is `SIGNOFF PASS` is signed off. Until then every unmet row
 and every part not yet built is listed, with its reason, in `signoff/pending`, which CI
 prints.
