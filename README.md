@@ -71,7 +71,7 @@ keep the whole run's figures.
 | oneshot_width, oneshot_end (project rows), -40 / 125 C | 60 to 100 ns, end after 0 | 79.1 / 77.9 ns, end 18.9 ns or later at every corner | 80.8 / 78.4 ns | 77.9 / 75.5 ns | whole run; met |
 | logic_bit_exact: RTL against the bit-exact reference, words that differ | 0 | 0 of 36 | | | signoff sim of commit 8411791 (no corner); met |
 | logic_reset: output bits unknown after reset, Icarus | 0 | 0 of 5 | | | signoff sim of commit 8411791 (no corner); met |
-| flow_setup, flow_hold: routed logic, worst slack over the slow and fast corners with a 5% derate | 0 ns | setup 0.262 ns, hold 0.035 ns | | | signoff sim of the flow bench (commit 23a7d2c, no corner); met |
+| flow_setup, flow_hold: routed logic, worst slack over the slow and fast corners with a 5% derate | 0 ns | setup 0.262 ns, hold 0.035 ns | | | signoff sim of the flow bench (commit 343afd7, no corner); met |
 | flow_violations: detailed route, antenna and KLayout DRC (density rules off) | 0 | 0 | | | same run; met |
 | flow_clock | 400 MHz | 400 MHz | | | same run; met |
 
@@ -215,7 +215,7 @@ rules off, because they judge a finished chip. With them on, the unfilled block 
 | Violations (route, antenna, DRC) | 0, 0, 0 | | 0 |
 | Clock | 400 MHz | | 400 MHz or more |
 
-The figures are from `signoff sim` of the flow bench on the build of `make flow` (commit 23a7d2c).
+The figures are from `signoff sim` of the flow bench, which ran the flow in its run folder (commit 343afd7, 9 minutes), and from `make flow` on commit 23a7d2c, which read the same.
 
 ## Use
 
