@@ -670,6 +670,17 @@ A start voltage that read below zero
    either side of zero. Fix: the bench reads the ramp source's own level at the first
    full-swing cycle, which is exactly zero before the ramp starts.
 
+Logic flow
+----------
+
+Clock nets timed without their wires
+   The flow's SPEF escapes the brackets of names built from pins_in[23], and OpenSTA
+   found 123 clock-tree instances and nets of that file missing from the routed
+   database, so it timed those nets with no wire delay and read 0.071 ns of hold slack
+   at the fast corner. Fix: the flow bench reads a copy of the SPEF with the brackets
+   unescaped, and fails on any name that it cannot find. Hold slack then read 0.035 ns
+   (``make flow`` and the flow bench by hand, commit 23a7d2c).
+
 Layout
 ------
 
