@@ -1,7 +1,7 @@
 # fracn: build, typical lock and tests
 .PHONY: all lock test crossed clean
 
-all: logic layout extracted
+all: logic logic-netlist layout extracted
 
 include logic/logic.mk
 include layout/layout.mk

@@ -1,4 +1,5 @@
 // Prints the divider periods and modulator steps after reset, for comparison with the reference.
+// With NETLIST defined it runs the synthesized netlist and prints the periods only.
 module fracn_logic_tb;
 
   int unsigned n_int = 30;
@@ -32,10 +33,12 @@ module fracn_logic_tb;
   // Sampled before the edge updates the registers
   always @(posedge clk) begin
     if (rst_n) begin
+`ifndef NETLIST
       if (dut.advance) begin
         $display("step %0d %0d %0d", steps, dut.modulator.level_signed * 2 + 1, dut.modulator.v);
         steps++;
       end
+`endif
       if (pins_out[0] && !div_before) begin
         if (rises > 0) $display("period %0d %0d", rises - 1, clock_count - last_rise);
         last_rise = clock_count;

@@ -18,6 +18,9 @@ import sdm_reference as reference  # noqa: E402
 RTL = [LOGIC / name for name in ("sdm.sv", "mmd.sv", "fracn_logic.sv")]
 TESTBENCH = BUILD / "fracn_logic_tb"
 TESTBENCH_SOURCES = RTL + [LOGIC / "fracn_logic_tb.sv"]
+NETLIST_TESTBENCH = BUILD / "fracn_logic_netlist_tb"
+NETLIST_LIBRARY = BUILD / "fracn_logic_netlist.so"
+NETLIST_SOURCES = TESTBENCH_SOURCES + [LOGIC / "logic.mk"]
 RESET_TESTBENCH = BUILD / "fracn_logic_reset_tb"
 RESET_SOURCES = RTL + [LOGIC / "fracn_logic_reset_tb.sv"]
 
@@ -152,6 +155,26 @@ def count_mismatches(words, runner=run_testbench, report=None):
         if report:
             report(f"word {n_int} {frac}, {cycles} cycles: {'differs' if wrong else 'matches'}")
     return mismatches
+
+
+# Synthesized netlist against the reference
+
+def run_netlist_testbench(n_int, frac, cycles, binary=NETLIST_TESTBENCH, timeout=TIMEOUT_S):
+    """Divider periods of the netlist testbench, which prints no modulator steps."""
+    check_fresh(binary, NETLIST_SOURCES)
+    text = run_command([binary, f"+n_int={n_int}", f"+frac={frac}", f"+cycles={cycles}"], timeout)
+    steps, periods = read_testbench(text, cycles)
+    if len(steps):
+        raise ValueError(f"the netlist testbench printed {len(steps)} modulator steps, where none are due")
+    return periods
+
+
+def periods_differ(n_int, frac, periods):
+    """True when any divider period departs from the reference modulus."""
+    periods = np.asarray(periods)
+    if periods.ndim != 1 or len(periods) == 0:
+        raise ValueError(f"periods {periods.shape} do not make one record")
+    return not np.array_equal(periods, reference.run(n_int, frac, len(periods)).m)
 
 
 # Icarus reset test

@@ -157,6 +157,18 @@ is caught by the bench, which reads 36 of 36 words wrong under it (a run of the 
 a patched copy, and the faulted half of `signoff run --only faults` on a scratch clone;
 that command's clean half was stopped because it starts the lock transients).
 
+`make logic-netlist` synthesizes the same RTL with Yosys onto the kit's standard cells
+(typical Liberty) into `build/logic/fracn_logic_netlist.v`, and builds it into a second
+d_cosim library, `build/logic/fracn_logic_netlist.so`, with the same ports. The kit's
+Verilog cell models cannot be used there, because their flip-flops sample `delayed_*`
+nets that only the timing checks drive, and Verilator leaves those at zero, so the
+divider would never leave reset. Instead Yosys writes a functional model of every cell
+the netlist uses from the Liberty at build time (`build/logic/sg13g2_cells.v`). The
+Verilator testbench is built a second time on the netlist with `NETLIST` defined, and
+then prints the divider periods only, because the modulator's internal names do not
+survive synthesis. `tests/test_logic_netlist.py` compares those periods with the
+reference at the two words that reach the moduli 12 and 64.
+
 ### Drawn blocks
 
 The PFD, charge pump and idle-node follower are drawn in Magic by one script
@@ -198,7 +210,7 @@ Two commands do everything, from a fresh clone:
 skewed corners at both ends, passives against transistors). It is not part of CI.
 
 The project needs the `signoff` command, which is the project's sign-off, together with
-ngspice 45 with d_cosim, Verilator 5, Magic 8.3, KLayout's Python module in
+ngspice 45 with d_cosim, Verilator 5, Yosys with `read_slang`, Magic 8.3, KLayout's Python module in
 `$PYTHON_EXE`, the IHP SG13G2 PDK under `$PDK_ROOT` and Python 3.11. Only a run of
 `signoff run` whose last line is `SIGNOFF PASS` is signed off. Until then every unmet row
 and every part not yet built is listed, with its reason, in `signoff/pending`, which CI
