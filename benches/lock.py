@@ -99,7 +99,7 @@ def run_lock(workdir, case, code, env, setting):
 
 
 def write_params(path, case, code, env, setting):
-    so = ROOT / "build" / "logic" / "fracn_logic.so"
+    so = ROOT / "build" / "logic" / "fracn_logic_netlist.so"
     if not so.exists():
         raise SystemExit(f"missing {so}: run make first")
     words = {f"n{i}": (case["n_int"] >> i) & 1 for i in range(6)}

@@ -83,9 +83,9 @@ First review (DR1 to DR16)
      - Blocks lock rows once the netlist is co-simulated
      - Functional cell models written by Yosys from the Liberty at build time. The lock
        benches fail when they count too few divider edges.
-     - Divider edge count in the lock benches (in place now, on the RTL). The netlist's
-       d_cosim library is built, and its divider periods match the reference in the
-       Verilator testbench (tests/test_logic_netlist.py). The lock benches still run the RTL.
+     - Divider edge count in the lock benches, which run the netlist's d_cosim library.
+       Its divider periods match the reference in the Verilator testbench
+       (tests/test_logic_netlist.py).
    * - DR10
      - With the first filter the modulator's noise alone gave up to 1,090 ppm in the
        worst 8-cycle window, and x = 0 fell into a limit cycle without dither.

@@ -12,7 +12,7 @@ VLNGGEN ?= $(abspath $(dir $(shell command -v $(NGSPICE)))/../share/ngspice/scri
 
 .PHONY: logic logic-lint logic-netlist
 
-logic: $(LOGIC_BUILD)/fracn_logic.so $(LOGIC_BUILD)/fracn_logic_tb $(LOGIC_BUILD)/fracn_logic_reset_tb
+logic: $(LOGIC_BUILD)/fracn_logic.so $(LOGIC_BUILD)/fracn_logic_netlist.so $(LOGIC_BUILD)/fracn_logic_tb $(LOGIC_BUILD)/fracn_logic_reset_tb
 
 logic-lint: $(LOGIC_BUILD)/lint.ok
 

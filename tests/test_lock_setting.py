@@ -73,7 +73,7 @@ def lock_env():
 def logic_so(tmp_path, monkeypatch):
     monkeypatch.setattr(lock, "ROOT", tmp_path)
     (tmp_path / "build" / "logic").mkdir(parents=True)
-    (tmp_path / "build" / "logic" / "fracn_logic.so").write_text("")
+    (tmp_path / "build" / "logic" / "fracn_logic_netlist.so").write_text("")
     return tmp_path
 
 

@@ -168,6 +168,9 @@ Verilator testbench is built a second time on the netlist with `NETLIST` defined
 then prints the divider periods only, because the modulator's internal names do not
 survive synthesis. `tests/test_logic_netlist.py` compares those periods with the
 reference at the two words that reach the moduli 12 and 64.
+The lock benches load the netlist library, not the RTL one. The lock_low deck at tt,
+run for 3 us and for 8 us (24 divider edges) with each library in turn, wrote
+bitwise identical waveforms.
 
 ### Drawn blocks
 
