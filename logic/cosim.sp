@@ -1,8 +1,9 @@
-* Divider and modulator RTL in d_cosim, between kit buffers
+* Divider and modulator in d_cosim, between kit buffers
 *
 * The including deck defines the model, with delay=100p to stand for the clock-to-output
 * time of the div flop (d_cosim defaults to 1 ns):
-*   .model fracn_logic_sim d_cosim simulation="/absolute/path/build/logic/fracn_logic.so" delay=100p
+*   .model fracn_logic_sim d_cosim simulation="/absolute/path/build/logic/fracn_logic_netlist.so" delay=100p
+* (the synthesized netlist; fracn_logic.so is the RTL, with the same ports).
 * It also includes the kit's standard cells. Pass supply to match vddd when it is not 1.2 V.
 
 .subckt logic clk rst_n n_int5 n_int4 n_int3 n_int2 n_int1 n_int0

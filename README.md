@@ -160,6 +160,21 @@ is caught by the bench, which reads 36 of 36 words wrong under it (a run of the 
 a patched copy, and the faulted half of `signoff run --only faults` on a scratch clone;
 that command's clean half was stopped because it starts the lock transients).
 
+`make logic-netlist` synthesizes the same RTL with Yosys onto the kit's standard cells
+(typical Liberty) into `build/logic/fracn_logic_netlist.v`, and builds it into a second
+d_cosim library, `build/logic/fracn_logic_netlist.so`, with the same ports. The kit's
+Verilog cell models cannot be used there, because their flip-flops sample `delayed_*`
+nets that only the timing checks drive, and Verilator leaves those at zero, so the
+divider would never leave reset. Instead Yosys writes a functional model of every cell
+the netlist uses from the Liberty at build time (`build/logic/sg13g2_cells.v`). The
+Verilator testbench is built a second time on the netlist with `NETLIST` defined, and
+then prints the divider periods only, because the modulator's internal names do not
+survive synthesis. `tests/test_logic_netlist.py` compares those periods with the
+reference at the two words that reach the moduli 12 and 64.
+The lock benches load the netlist library, not the RTL one. The lock_low deck at tt,
+run for 3 us and for 8 us (24 divider edges) with each library in turn, wrote
+bitwise identical waveforms.
+
 ### Drawn blocks
 
 The PFD, charge pump and idle-node follower are drawn in Magic by one script
