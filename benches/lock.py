@@ -28,11 +28,11 @@ CASES = {
 # cannot hold its 13 lock transients at that cost, so it asks for FRACN_LOCK_SETTING=whole
 # (make test). Trapezoidal steps at reltol 2e-3 read lock_low at tt 70 ppm from the
 # reference's 8-cycle error, and lock_high at tt at 0.032%, where reltol 5e-3 read 0.06 to
-# 0.20% (doc/failures.rst). The low range's corner runs and the high range's run at tt take
-# 2e-3: at 5e-3 freq_low read 356 ppm at ff_hot against 7.5 ppm at 2e-3. The mismatch
-# samples, the high range's other corners and the supply-current run stay at 5e-3 to fit
-# the CI time: the samples feed only the 32-cycle rows, lock_high's 8-cycle row is open at
-# its other corners, and the supply current does not depend on the VCO's phase.
+# 0.20% (doc/failures.rst). Every corner run takes 2e-3 but lock_high at ss_cold: at 5e-3
+# freq_low read 356 ppm at ff_hot against 7.5 ppm at 2e-3, and lock_high at ff_hot 0.21%
+# against 0.048%. The mismatch samples, lock_high at ss_cold and the supply-current run stay
+# at 5e-3 to fit the CI time: the samples feed only the 32-cycle rows, the high band is not
+# reached at ss_cold, and the supply current does not depend on the VCO's phase.
 REFERENCE = dict(method="gear", reltol=2e-4, xtrtol=7)
 TRAP_2E3 = dict(method="trap", reltol=2e-3, xtrtol=1)
 TRAP_5E3 = dict(method="trap", reltol=5e-3, xtrtol=1)
@@ -42,7 +42,7 @@ def whole_run_setting(mode, corner, seed):
     """Integration setting of one lock run in the whole run."""
     if seed:
         return TRAP_5E3
-    if mode == "low" or (mode == "high" and corner == "tt"):
+    if mode == "low" or (mode == "high" and corner != "ss_cold"):
         return TRAP_2E3
     return TRAP_5E3
 

@@ -614,6 +614,17 @@ Lock figures moved with the order of the extracted netlist
    their margins, which the CI time does not hold at the present cost of a lock
    transient.
 
+lock_high at ff_hot read at the fast setting
+   lock_high at ff_hot read 0.171% and 0.210% in the 8-cycle row and 93.8 and 312.9 ppm in
+   the 32-cycle row in two whole runs at reltol 5e-3, so both rows stayed pending there.
+   At reltol 2e-3 the same corner read 0.0484% and 9.1 ppm, locked at 12 us, with a
+   crossover of 134.7 kHz and the preset 7.6% above the target, and took 70 minutes with
+   four or five other simulations on the machine (signoff sim of the circuit of commit
+   f7d985c with this setting, schematic with the merged extraction), no longer than the
+   74 to 76 minutes that the 5e-3 runs took in the clean-clone run of 063ecec. Fix: the
+   whole run takes 2e-3 for lock_high at ff_hot as well, and only lock_high at ss_cold,
+   where the band is not reached, stays at 5e-3 among the corner runs.
+
 The clean setting does not fit the CI time
    The reference setting (gear, reltol 2e-4, ``xtrtol=7``) read lock_low at tt in 67
    minutes (note "Lock deck integration chosen again on the current circuit"), and

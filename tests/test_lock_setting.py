@@ -9,17 +9,18 @@ def whole(mode, corner, seed=""):
     return lock.setting_for("whole", mode, {"SIGNOFF_CORNER": corner, "SIGNOFF_SEED": seed})
 
 
-def test_low_corners_and_high_typical_at_2e3():
+def test_corner_runs_at_2e3():
     for corner in ("tt", "ss_cold", "ff_hot"):
         assert whole("low", corner) == lock.TRAP_2E3
     assert whole("high", "tt") == lock.TRAP_2E3
+    assert whole("high", "ff_hot") == lock.TRAP_2E3
 
 
-def test_samples_and_other_high_corners_at_5e3():
+def test_samples_and_high_slow_corner_at_5e3():
     assert whole("low", "tt", "1") == lock.TRAP_5E3
     assert whole("high", "tt", "3") == lock.TRAP_5E3
+    assert whole("high", "ff_hot", "2") == lock.TRAP_5E3
     assert whole("high", "ss_cold") == lock.TRAP_5E3
-    assert whole("high", "ff_hot") == lock.TRAP_5E3
 
 
 def test_supply_current_run_at_5e3():

@@ -52,9 +52,9 @@ keep the whole run's figures.
 | Row | Limit | tt | ss_cold | ff_hot | Source and status |
 |---|---|---|---|---|---|
 | lock_low, lock_low_typical: worst 8-cycle error from 24 us, 118 MHz | 0.1% | 0.1089% | 0.0861% | 0.0724% | clean-clone run of 063ecec at 2e-3; sims of the same circuit read 0.0818% (tt, f0990dd), 0.0711% (ss_cold) and 0.106% (ff_hot, f0990dd); missed at tt, on the spread between builds (doc/failures.rst) |
-| lock_high, lock_high_typical: the same at 238 MHz | 0.1% | 0.0408% | 1.47% | 0.210% | clean-clone run of 063ecec, tt at 2e-3 (107 minutes), the corners at 5e-3; lock_high_typical met, pending at the corners |
+| lock_high, lock_high_typical: the same at 238 MHz | 0.1% | 0.0408% | 1.47% | 0.0484% | clean-clone run of 063ecec at 2e-3 (tt, 107 minutes) and 5e-3 (ss_cold); ff_hot a sim at 2e-3 of the circuit of f7d985c (70 minutes), the setting the whole run now takes there; lock_high_typical met, pending at ss_cold |
 | freq_low: reference cycles 97 to 128 | 300 ppm | 12.2 ppm | 14.7 ppm | 43.3 ppm | clean-clone run of 063ecec at 2e-3; met |
-| freq_high | 300 ppm | 27.1 ppm | 10,943 ppm | 312.9 ppm | clean-clone run of 063ecec; pending (ss_cold: band not reached; ff_hot at 5e-3) |
+| freq_high | 300 ppm | 27.1 ppm | 10,943 ppm | 9.1 ppm | as above; pending (ss_cold: band not reached) |
 | preset_freq_low (project row): output over the 0.5 us before release against 118 MHz | 0 to 15% | +14.6% | -1.8% | +1.3% | clean-clone run of 063ecec at 2e-3; pending |
 | preset_freq_high (project row): the same against 238 MHz | 0 to 15% | +14.0% | -4.9% | +7.2% | sim of 0a452f0 at 2e-3 (tt); clean-clone run of 063ecec at 5e-3 (corners); pending (ss_cold: band not reached) |
 | freq_low_mismatch: 3 samples at tt | 300 ppm | 37.5, 381.7, 122.8 ppm | | | clean-clone run of 063ecec at 5e-3; missed by the second sample (285.9, 12.0 and 56.9 ppm in a sim of dfe5120) |
