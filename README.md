@@ -107,9 +107,9 @@ merged extraction), and lock_high would take about twice that, so the 13 lock
 transients of a whole run cannot fit the CI time at that setting.
 
 The whole run (`make test`, `.ci/run`) therefore takes trapezoidal steps at reltol 2e-3
-for the low range's three corner runs and the high range's run at tt, and at reltol 5e-3
-for the six mismatch samples, lock_high at ss_cold and ff_hot and the supply-current run
-(`benches/lock.py`, `FRACN_LOCK_SETTING=whole`). At 2e-3 lock_low at tt read 0.0864%,
+for the low range's three corner runs and the high range's runs at tt and ff_hot, and at
+reltol 5e-3 for the six mismatch samples, lock_high at ss_cold (where the band is not
+reached) and the supply-current run (`benches/lock.py`, `FRACN_LOCK_SETTING=whole`). At 2e-3 lock_low at tt read 0.0864%,
 72.6 ppm and a settled vctrl 3 mV from the reference's, and lock_high at tt read 0.0317%
 and 39.8 ppm, where nine runs at 5e-3 read 0.06 to 0.20%. The 2e-3 setting misses the
 50 ppm and 1 mV agreement that a clean setting needs, and trapezoidal steps at 1e-3,
