@@ -1,0 +1,102 @@
+"""Phase margin of the charge-pump loop from its sampled open-loop gain."""
+
+import numpy as np
+
+
+def open_loop(freq, transimpedance, icp, kvco, ratio, delay):
+    """L(jw) = Icp Z(jw) Kvco / (N jw) exp(-jw delay).
+
+    icp in A, transimpedance in ohm (pump current to control voltage), kvco in Hz/V,
+    delay in s. With Kvco in Hz/V the 2 pi of the VCO and of the phase detector cancel."""
+    freq = np.asarray(freq, dtype=float)
+    transimpedance = np.asarray(transimpedance, dtype=complex)
+    if freq.ndim != 1 or freq.shape != transimpedance.shape:
+        raise ValueError("frequency and transimpedance must be 1-D arrays of one length")
+    values = [icp, kvco, ratio, delay]
+    if not all(np.isfinite(value) for value in values):
+        raise ValueError(f"loop constants must be finite: {values}")
+    if icp <= 0 or kvco <= 0 or ratio <= 0 or delay < 0:
+        raise ValueError(f"pump current, VCO gain and ratio must be positive, delay not negative: {values}")
+    s = 2j * np.pi * freq
+    return icp * transimpedance * kvco / (ratio * s) * np.exp(-s * delay)
+
+
+def phase_margin(freq, loop_gain):
+    """Crossover (Hz) and phase margin (degrees) of a type-2 loop gain L.
+
+    L has two integrators, so its phase sits near -180 degrees at the lowest frequency,
+    where its magnitude must be above one. The crossover is the first fall through
+    |L| = 1; the margin is the least 180 + phase over every crossing of |L| = 1."""
+    freq = np.asarray(freq, dtype=float)
+    loop_gain = np.asarray(loop_gain, dtype=complex)
+    if freq.ndim != 1 or freq.shape != loop_gain.shape or freq.size < 2:
+        raise ValueError("frequency and loop gain must be 1-D arrays of one length, two points or more")
+    if not (np.all(np.isfinite(freq)) and np.all(np.isfinite(loop_gain))):
+        raise ValueError("frequency and loop gain must be finite")
+    if np.any(freq <= 0) or np.any(np.diff(freq) <= 0):
+        raise ValueError("frequency must be positive and rising")
+
+    magnitude = np.abs(loop_gain)
+    if np.any(magnitude == 0):
+        raise ValueError("loop gain is zero at some frequency")
+    if magnitude[0] <= 1:
+        raise ValueError("loop gain is below one at the lowest frequency")
+
+    # np.angle splits -180 degrees, so the unwrapped phase is moved by whole turns to start near it
+    phase = np.degrees(np.unwrap(np.angle(loop_gain)))
+    phase -= 360.0 * np.round((phase[0] + 180.0) / 360.0)
+    if abs(phase[0] + 180.0) > 60.0:
+        raise ValueError(f"loop gain phase is {phase[0]:.0f} degrees at the lowest frequency, not near -180")
+
+    gain_db = 20 * np.log10(magnitude)
+    logf = np.log10(freq)
+    above = gain_db >= 0
+    crossing = np.nonzero(above[:-1] != above[1:])[0]
+    falling = [i for i in crossing if above[i]]
+    if not falling:
+        raise ValueError("loop gain never falls through one inside the sweep")
+
+    def at_crossing(i):
+        share = gain_db[i] / (gain_db[i] - gain_db[i + 1])
+        return (10 ** (logf[i] + share * (logf[i + 1] - logf[i])),
+                phase[i] + share * (phase[i + 1] - phase[i]))
+
+    unity_hz = at_crossing(falling[0])[0]
+    margin = min(180.0 + at_crossing(i)[1] for i in crossing)
+    return float(unity_hz), float(margin)
+
+
+def least(margins):
+    """Index and value of the smallest margin in a sequence."""
+    values = np.asarray(margins, dtype=float)
+    if values.ndim != 1 or values.size == 0:
+        raise ValueError("no margins")
+    if not np.all(np.isfinite(values)):
+        raise ValueError(f"margins must be finite: {values}")
+    index = int(np.argmin(values))
+    return index, float(values[index])
+
+
+def slope_at(vctrls, freqs, vctrl):
+    """VCO gain in Hz/V at vctrl, from central differences on a sampled curve.
+
+    Points past the first one that does not rise are dropped, as band.control_for does,
+    because the V2I limit flattens the top of the curve."""
+    vctrls = np.asarray(vctrls, dtype=float)
+    freqs = np.asarray(freqs, dtype=float)
+    if vctrls.ndim != 1 or vctrls.shape != freqs.shape or vctrls.size < 3:
+        raise ValueError("need three or more control voltages, each with one frequency")
+    if not (np.all(np.isfinite(vctrls)) and np.all(np.isfinite(freqs)) and np.isfinite(vctrl)):
+        raise ValueError("points must be finite")
+    order = np.argsort(vctrls)
+    vctrls, freqs = vctrls[order], freqs[order]
+    if np.any(np.diff(vctrls) <= 0):
+        raise ValueError("control voltages repeat")
+    falls = np.nonzero(np.diff(freqs) <= 0)[0]
+    if falls.size:
+        vctrls, freqs = vctrls[: falls[0] + 1], freqs[: falls[0] + 1]
+    if vctrls.size < 3:
+        raise ValueError("fewer than three rising points")
+    if not vctrls[0] <= vctrl <= vctrls[-1]:
+        raise ValueError(f"{vctrl:.3f} V lies outside the rising curve, {vctrls[0]:.3f} to {vctrls[-1]:.3f} V")
+    return float(np.interp(vctrl, vctrls, np.gradient(freqs, vctrls)))
