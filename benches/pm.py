@@ -154,6 +154,8 @@ def band_margin(name, workdir, env, pump_curve):
     except ValueError as error:
         raise ValueError(f"code {code}, curve from {CURVE[0]} to {CURVE[-1]} V: {error}") from None
     gains = [phasemargin.slope_at(CURVE, freqs, level) for level in levels]
+
+    # R3 carries no DC current into the V2I gate, so vpump sits at vctrl when locked
     currents = [current_at(*pump_curve, level) for level in levels]
     sweeps = transimpedances(range_bit, code, levels, workdir / name / "filter", env)
 

@@ -61,6 +61,7 @@ keep the whole run's figures.
 | freq_high_mismatch: 3 samples at tt | 300 ppm | 181.3, 44.6, 204.1 ppm | | | clean-clone run of 063ecec at 5e-3; met |
 | cp_mismatch: mean + 3 sigma of 30 samples, extracted pump | 8% (stretch 3%) | | worst 2.82% (125 C) | | whole run, every corner and both ends; met, stretch met |
 | band_low, band_high: best code's margin, -40 / 125 C | 0% | low 60.1 / 27.6%, high 19.0 / 31.3% | low 9.0 / 28.5%, high -6.1 / 4.1% | low 53.8 / 19.5%, high 37.6 / 21.6% | whole run; band_high pending at ss_cold |
+| pm_low, pm_high: least phase margin over 16 points a band, edges included, extracted pump, 125 ns sampling delay | 45 deg | low 49.73, high 50.58 deg | low 50.33 deg in the log, high not read | low 50.42, high 51.57 deg | signoff sim of 2edcfe3; pending (ss_cold: the high band is not reached, so the bench stops) |
 | supply_current: locked at 240 MHz, cycles 57 to 64 | 1,100 uA | 442.9 uA | | | clean-clone run of 063ecec, output 0.021% from 240 MHz; met |
 | vco_start, -40 and 125 C | 0.35 V | 0 V | 0 V | 0 V | whole run; met (the ring runs on its floor current) |
 | idle_buffer_stability, extracted follower: least over four pump states and 0.35 to 0.75 V, -40 / 125 C | 60 deg | 81.1 / 71.3 deg | 86.2 / 75.9 deg | 76.1 / 66.8 deg | whole run; met |
@@ -96,6 +97,28 @@ crossings, with low-band margins of 13.2 to 57.6% and high-band margins of 0.88%
 (ss_cold_pfast) to 32.2% (signoff sim of commit 9d92bd3, whose V2I differs from this one
 only in the preset replica, which the band bench does not use). The preset lands within
 -8.1% (ff_hot_pslow, low range) to +20.8% of lock there (curve deck at vpre, schematic).
+
+### Phase margin
+
+The pm bench (`benches/pm.py`) puts the loop together from the blocks' own runs at each
+corner. It picks the trim code by the band search, as the lock benches do, and reads that
+code's VCO curve from 0.325 to 0.8 V in 25 mV steps. At 16 output frequencies spread
+evenly over each band, band edges included, it finds vctrl on the curve and takes Kvco
+from central differences there. The UP current comes from the pump bench's own deck
+(`benches/cp.sp`, extracted pump) at vpump = vctrl, and the filter's transimpedance from
+an AC run of the filter cell with the preset off, loaded by the V2I and the idle
+follower. The open-loop gain is then
+
+    L(jw) = Icp Z(jw) Kvco / (N jw) exp(-jw Tref/2)
+
+with Tref/2 = 125 ns for the sampling delay, and `meas/phasemargin.py` reads the crossover
+and margin. In the signoff sims of 2edcfe3 the crossover ran from 117 kHz (ff_hot, low
+band at 120 MHz) to 306 kHz (tt, low band at 60 MHz), and the margin from 49.7 to 57.0
+degrees. The least margin lies at the band end with the highest crossover at tt and
+ss_cold, where the sampling delay and the R3 C3 pole take more phase, and at the end with
+the lowest crossover at ff_hot, where the crossover comes close to the R1 C1 zero. At
+ss_cold the high band's code does not reach 232 MHz, so the bench stops there and neither
+row gets a figure at that corner. Each corner takes about 15 minutes of one core.
 
 ### Lock transients and their integration setting
 
@@ -265,7 +288,7 @@ prints.
 | `logic/` | Divider and modulator RTL, the bit-exact Python reference, the d_cosim wrapper, the Verilator testbench and the Icarus reset test |
 | `flow/` | The OpenROAD flow configuration, constraints, run script and timing script of the logic |
 | `benches/` | ngspice decks and command benches named as the rows of the limits, and the crossed-corner configuration |
-| `meas/` | Measurements in Python (edge frequency, 8-cycle windows, trim search, pump mismatch, loop-break phase margin, RTL against the reference) |
+| `meas/` | Measurements in Python (edge frequency, 8-cycle windows, trim search, pump mismatch, loop-break and PLL phase margin, RTL against the reference) |
 | `tests/` | Tests of the measurements and the logic, their inputs in `tests/cases/`, planted faults in `tests/faults/` |
 | `signoff/` | The sign-off configurations, the copy of the locked limits, and the pending list |
 | `doc/` | Design review, design failures, plots and the scripts that make them |
