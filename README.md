@@ -118,7 +118,7 @@ degrees. The least margin lies at the band end with the highest crossover at tt 
 ss_cold, where the sampling delay and the R3 C3 pole take more phase, and at the end with
 the lowest crossover at ff_hot, where the crossover comes close to the R1 C1 zero. At
 ss_cold the high band's code does not reach 232 MHz, so the bench stops there and neither
-row gets a figure at that corner. Each corner takes about 15 minutes of one core.
+row gets a figure at that corner. A corner took 11 to 17 minutes of one core in these sims.
 
 ### Lock transients and their integration setting
 
