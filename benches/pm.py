@@ -146,6 +146,11 @@ def band_margin(name, workdir, env, pump_curve):
     code, margin = pick_code(range_bit, band_low, band_high, workdir / name)
     print(f"{name}_code = {code}")
     print(f"{name}_trim_margin_pct = {margin:.3f}")
+    # Where no code covers the band (the band row misses), the margin over the band has
+    # no meaning, so its figure is left out and the row reads as not measured.
+    if margin < 0:
+        print(f"{name} band not covered by any code at this corner: no {name}_deg")
+        return
 
     freqs = vco_curve(range_bit, code, CURVE, workdir / name / "curve")
     targets = band_points(band_low, band_high)

@@ -167,3 +167,27 @@ def test_pump_current_outside_sweep_fails():
         pm.current_at(vpump, current, 0.85)
     with pytest.raises(ValueError):
         pm.current_at(vpump, -current, 0.5)
+
+
+def test_uncovered_band_prints_no_margin(monkeypatch, capsys, tmp_path):
+    monkeypatch.setattr(pm, "pick_code", lambda *args: (3, -6.05))
+
+    def no_curve(*args, **kwargs):
+        raise AssertionError("the curve of an uncovered band must not be read")
+
+    monkeypatch.setattr(pm, "vco_curve", no_curve)
+    pm.band_margin("high", tmp_path, {}, None)
+    printed = capsys.readouterr().out
+    assert "high_code = 3" in printed
+    assert "high_deg" not in printed.replace("no high_deg", "")
+
+
+def test_covered_band_reads_its_curve(monkeypatch, tmp_path):
+    monkeypatch.setattr(pm, "pick_code", lambda *args: (1, 0.5))
+
+    def curve(*args, **kwargs):
+        raise RuntimeError("curve read")
+
+    monkeypatch.setattr(pm, "vco_curve", curve)
+    with pytest.raises(RuntimeError, match="curve read"):
+        pm.band_margin("low", tmp_path, {}, None)

@@ -61,7 +61,7 @@ keep the whole run's figures.
 | freq_high_mismatch: 3 samples at tt | 300 ppm | 181.3, 44.6, 204.1 ppm | | | clean-clone run of 063ecec at 5e-3; met |
 | cp_mismatch: mean + 3 sigma of 30 samples, extracted pump | 8% (stretch 3%) | | worst 2.82% (125 C) | | whole run, every corner and both ends; met, stretch met |
 | band_low, band_high: best code's margin, -40 / 125 C | 0% | low 60.1 / 27.6%, high 19.0 / 31.3% | low 9.0 / 28.5%, high -6.1 / 4.1% | low 53.8 / 19.5%, high 37.6 / 21.6% | whole run; band_high pending at ss_cold |
-| pm_low, pm_high: least phase margin over 16 points a band, edges included, extracted pump, 125 ns sampling delay | 45 deg | low 49.73, high 50.58 deg | low 50.33 deg in the log, high not read | low 50.42, high 51.57 deg | signoff sim of 2edcfe3; pending (ss_cold: the high band is not reached, so the bench stops) |
+| pm_low, pm_high: least phase margin over 16 points a band, edges included, extracted pump, 125 ns sampling delay | 45 deg | low 49.73, high 50.58 deg | low 50.33 deg, high not read | low 50.42, high 51.57 deg | signoff sims of 2edcfe3 (ss_cold low band from the log of a run that stopped on the high band); pm_low met, pm_high pending (ss_cold: the high band is not covered) |
 | supply_current: locked at 240 MHz, cycles 57 to 64 | 1,100 uA | 442.9 uA | | | clean-clone run of 063ecec, output 0.021% from 240 MHz; met |
 | vco_start, -40 and 125 C | 0.35 V | 0 V | 0 V | 0 V | whole run; met (the ring runs on its floor current) |
 | idle_buffer_stability, extracted follower: least over four pump states and 0.35 to 0.75 V, -40 / 125 C | 60 deg | 81.1 / 71.3 deg | 86.2 / 75.9 deg | 76.1 / 66.8 deg | whole run; met |
@@ -117,8 +117,8 @@ band at 120 MHz) to 306 kHz (tt, low band at 60 MHz), and the margin from 49.7 t
 degrees. The least margin lies at the band end with the highest crossover at tt and
 ss_cold, where the sampling delay and the R3 C3 pole take more phase, and at the end with
 the lowest crossover at ff_hot, where the crossover comes close to the R1 C1 zero. At
-ss_cold the high band's code does not reach 232 MHz, so the bench stops there and neither
-row gets a figure at that corner. A corner took 11 to 17 minutes of one core in these sims.
+ss_cold no code covers the high band (band_high), so the bench prints no high-band figure
+there, and pm_high reads as not measured at that corner. A corner took 11 to 17 minutes of one core in these sims.
 
 ### Lock transients and their integration setting
 
