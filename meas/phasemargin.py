@@ -2,6 +2,8 @@
 
 import numpy as np
 
+from meas import loopbreak
+
 
 def open_loop(freq, transimpedance, icp, kvco, ratio, delay):
     """L(jw) = Icp Z(jw) Kvco / (N jw) exp(-jw delay).
@@ -27,43 +29,14 @@ def phase_margin(freq, loop_gain):
     L has two integrators, so its phase sits near -180 degrees at the lowest frequency,
     where its magnitude must be above one. The crossover is the first fall through
     |L| = 1; the margin is the least 180 + phase over every crossing of |L| = 1."""
-    freq = np.asarray(freq, dtype=float)
-    loop_gain = np.asarray(loop_gain, dtype=complex)
-    if freq.ndim != 1 or freq.shape != loop_gain.shape or freq.size < 2:
-        raise ValueError("frequency and loop gain must be 1-D arrays of one length, two points or more")
-    if not (np.all(np.isfinite(freq)) and np.all(np.isfinite(loop_gain))):
-        raise ValueError("frequency and loop gain must be finite")
-    if np.any(freq <= 0) or np.any(np.diff(freq) <= 0):
-        raise ValueError("frequency must be positive and rising")
-
-    magnitude = np.abs(loop_gain)
-    if np.any(magnitude == 0):
-        raise ValueError("loop gain is zero at some frequency")
-    if magnitude[0] <= 1:
-        raise ValueError("loop gain is below one at the lowest frequency")
+    freq, loop_gain = loopbreak.checked(freq, loop_gain)
 
     # np.angle splits -180 degrees, so the unwrapped phase is moved by whole turns to start near it
     phase = np.degrees(np.unwrap(np.angle(loop_gain)))
     phase -= 360.0 * np.round((phase[0] + 180.0) / 360.0)
     if abs(phase[0] + 180.0) > 60.0:
         raise ValueError(f"loop gain phase is {phase[0]:.0f} degrees at the lowest frequency, not near -180")
-
-    gain_db = 20 * np.log10(magnitude)
-    logf = np.log10(freq)
-    above = gain_db >= 0
-    crossing = np.nonzero(above[:-1] != above[1:])[0]
-    falling = [i for i in crossing if above[i]]
-    if not falling:
-        raise ValueError("loop gain never falls through one inside the sweep")
-
-    def at_crossing(i):
-        share = gain_db[i] / (gain_db[i] - gain_db[i + 1])
-        return (10 ** (logf[i] + share * (logf[i + 1] - logf[i])),
-                phase[i] + share * (phase[i + 1] - phase[i]))
-
-    unity_hz = at_crossing(falling[0])[0]
-    margin = min(180.0 + at_crossing(i)[1] for i in crossing)
-    return float(unity_hz), float(margin)
+    return loopbreak.crossing_margin(freq, loop_gain, phase)
 
 
 def least(margins):
