@@ -194,9 +194,9 @@ Verilator testbench is built a second time on the netlist with `NETLIST` defined
 then prints the divider periods only, because the modulator's internal names do not
 survive synthesis. `tests/test_logic_netlist.py` compares those periods with the
 reference at the two words that reach the moduli 12 and 64.
-The lock benches load the netlist library, not the RTL one. The lock_low deck at tt,
-run for 3 us and for 8 us (24 divider edges) with each library in turn, wrote
-bitwise identical waveforms.
+The lock benches load the netlist library, not the RTL one. The lock_low deck at tt of a
+signoff sim of commit 70aca8a, run by hand for 3 us and for 8 us (24 divider edges) with
+each library in turn, wrote bitwise identical waveforms.
 
 ### Drawn blocks
 
@@ -229,8 +229,9 @@ netlist, and its mismatch spread over 60 samples at tt is within 3% of the schem
 The divider and modulator go from RTL to a routed layout in the stock OpenROAD flow
 scripts on ihp-sg13g2. `flow/run.sh` runs it into a folder of its own (`make flow` into
 `build/flow`), which took 11 minutes on two cores here (10.3 minutes of flow, most of it
-detailed routing, and 46 s of KLayout DRC). The constraints in `flow/fracn_logic.sdc` put the VCO clock on
-pins_in[23] at 2.5 ns (400 MHz) with a 5% derate, and give the control words, the reset
+detailed routing, and 46 s of KLayout DRC). The constraints in `flow/fracn_logic.sdc`
+put the VCO clock on pins_in[23] at 2.5 ns (400 MHz) with a 5% derate, and give the
+control words, the reset
 and div 0.5 ns of input or output delay. The modulator's registers load only on advance,
 once in every divider cycle of 12 VCO cycles or more, so paths among them, from level
 and n_int to the divider's reload registers, and from frac to the modulator get 12
@@ -238,8 +239,9 @@ cycles for setup. The path from the divider's count through advance to the modul
 enables stays single-cycle.
 
 The flow bench (`benches/flow.py`) runs the flow in its run folder, beside the lock
-transients of the whole run, so its 11 minutes do not add to the run's length. It times the routed database with the flow's extracted SPEF in one OpenROAD
-session for each corner, the stdcell Liberty at 1.08 V and 125 C (slow) and at 1.32 V
+transients of the whole run, so its 11 minutes do not add to the run's length. It times
+the routed database with the flow's extracted SPEF in one OpenROAD session for each
+corner, the stdcell Liberty at 1.08 V and 125 C (slow) and at 1.32 V
 and -40 C (fast), with a 5% derate early and late. The violations are the router's
 count after its last iteration, the nets failing the router's final antenna check, and
 every marker of the kit's minimal KLayout deck. That deck runs with its global density
