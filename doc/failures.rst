@@ -625,6 +625,14 @@ lock_high at ff_hot read at the fast setting
    whole run takes 2e-3 for lock_high at ff_hot as well, and only lock_high at ss_cold,
    where the band is not reached, stays at 5e-3 among the corner runs.
 
+The phase-margin bench stopped on the uncovered high band
+   At ss_cold no trim code covers the high band (band_high), and the first cut of the pm
+   bench stopped on the 232 MHz point, which lies above code 3's curve, so the low band's
+   50.33 degrees were lost with it and both rows read as not measured there (signoff sim
+   of commit 2edcfe3). Fix: a band whose best code has a negative trim margin prints no
+   margin, and the other band keeps its figure. pm_low then read 49.73, 50.33 and 50.42
+   degrees at tt, ss_cold and ff_hot in the whole run of commit 7990e05.
+
 The clean setting does not fit the CI time
    The reference setting (gear, reltol 2e-4, ``xtrtol=7``) read lock_low at tt in 67
    minutes (note "Lock deck integration chosen again on the current circuit"), and

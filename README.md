@@ -27,63 +27,51 @@ instead of folding the modulator's noise into fractional spurs.
 
 ## Results
 
-Every figure below names its run and comes from the schematic (transistor level with
-estimated wire loads), except those of the PFD, pump and idle follower, which the whole
-loop simulates from their merged extraction. "Whole run" is the `.ci/run` of commit
-5c61de4 on a clean clone with an empty HOME (75 minutes in all), which ended SIGNOFF FAIL
-on lock_high_typical (0.157% at tt) and freq_low (485 ppm at ff_hot), both read at the
-fast setting. Since then the preset replica tracks the corners and the lock runs take the
-split integration setting below. The clean-clone `.ci/run` of commit 0a452f0 (114
-minutes, 112 of them in `signoff run`) met lock_low at all three corners and failed only because lock_low still stood on the
-pending list; only its verdicts were read. The last whole run, the clean-clone `.ci/run`
-of commit 063ecec (the same circuit and lock settings), ended SIGNOFF FAIL on
-lock_low_typical and lock_low at tt and on one low-range mismatch sample (freq_low_mismatch),
-all other misses being on the pending list; its `signoff run` took 124 minutes, with two
-more simulations on the machine for its second hour. Its lock and supply-current figures
-below are read from its run folders.
-Its decks and those of a sim of the same circuit differ only in the order of the drawn
-blocks' capacitors, which
-Magic changed from build to build until the extraction was written sorted; at these
-settings a lock transient's figures move with that order (doc/failures.rst, "Lock
-figures moved with the order of the extracted netlist"). The lock figures marked "sim"
-are `signoff sim` runs of commits f0990dd and 0a452f0. Rows whose circuits did not change
-keep the whole run's figures.
+Every figure below comes from the schematic (transistor level with estimated wire loads),
+except those of the PFD, pump and idle follower, which every configuration, the whole loop
+included, simulates from their merged extraction, and the logic rows, which come from the
+RTL and the routed layout. "Whole run" is the `.ci/run` of commit 7990e05 on a clean
+clone with an empty HOME: 115 minutes in all, 112.5 of them in `signoff run`, which ended
+SIGNOFF OPEN with every miss on the pending list, the planted faults caught and the
+three drawn blocks' configurations at SIGNOFF PASS. The CI run of commit f7d985c, whose
+lock decks are the same, passed in 4,951 s; its figures were not kept. The datasheet
+(`doc/datasheet.rst`) lists every reading of the whole run.
 
 | Row | Limit | tt | ss_cold | ff_hot | Source and status |
 |---|---|---|---|---|---|
-| lock_low, lock_low_typical: worst 8-cycle error from 24 us, 118 MHz | 0.1% | 0.1089% | 0.0861% | 0.0724% | clean-clone run of 063ecec at 2e-3; sims of the same circuit read 0.0818% (tt, f0990dd), 0.0711% (ss_cold) and 0.106% (ff_hot, f0990dd); missed at tt, on the spread between builds (doc/failures.rst) |
-| lock_high, lock_high_typical: the same at 238 MHz | 0.1% | 0.0408% | 1.47% | 0.0484% | clean-clone run of 063ecec at 2e-3 (tt, 107 minutes) and 5e-3 (ss_cold); ff_hot a sim at 2e-3 of the circuit of f7d985c (70 minutes), the setting the whole run now takes there; lock_high_typical met, pending at ss_cold |
-| freq_low: reference cycles 97 to 128 | 300 ppm | 12.2 ppm | 14.7 ppm | 43.3 ppm | clean-clone run of 063ecec at 2e-3; met |
-| freq_high | 300 ppm | 27.1 ppm | 10,943 ppm | 9.1 ppm | as above; pending (ss_cold: band not reached) |
-| preset_freq_low (project row): output over the 0.5 us before release against 118 MHz | 0 to 15% | +14.6% | -1.8% | +1.3% | clean-clone run of 063ecec at 2e-3; pending |
-| preset_freq_high (project row): the same against 238 MHz | 0 to 15% | +14.0% | -4.9% | +7.2% | sim of 0a452f0 at 2e-3 (tt); clean-clone run of 063ecec at 5e-3 (corners); pending (ss_cold: band not reached) |
-| freq_low_mismatch: 3 samples at tt | 300 ppm | 37.5, 381.7, 122.8 ppm | | | clean-clone run of 063ecec at 5e-3; missed by the second sample (285.9, 12.0 and 56.9 ppm in a sim of dfe5120) |
-| freq_high_mismatch: 3 samples at tt | 300 ppm | 181.3, 44.6, 204.1 ppm | | | clean-clone run of 063ecec at 5e-3; met |
-| cp_mismatch: mean + 3 sigma of 30 samples, extracted pump | 8% (stretch 3%) | | worst 2.82% (125 C) | | whole run, every corner and both ends; met, stretch met |
+| lock_low, lock_low_typical: worst 8-cycle error from 24 us, 118 MHz | 0.1% | 0.0956% | 0.0776% | 0.0500% | whole run at reltol 2e-3, locked at 10.5, 14.5 and 16 us; met |
+| lock_high, lock_high_typical: the same at 238 MHz | 0.1% | 0.0416% | 1.75% | 0.0484% | whole run, 2e-3 at tt and ff_hot, 5e-3 at ss_cold; lock_high_typical met, lock_high pending at ss_cold (band not reached) |
+| freq_low: reference cycles 97 to 128 | 300 ppm | 10.3 ppm | 32.4 ppm | 6.2 ppm | whole run; met |
+| freq_high | 300 ppm | 68.3 ppm | 15,495 ppm | 9.1 ppm | whole run; pending at ss_cold (band not reached) |
+| freq_low_mismatch: 3 samples at tt | 300 ppm | 28.2, 63.8, 94.9 ppm | | | whole run at 5e-3; met |
+| freq_high_mismatch: 3 samples at tt | 300 ppm | 152.2, 60.2, 242.2 ppm | | | whole run at 5e-3; met |
+| preset_freq_low (project row): output over the 0.5 us before release against 118 MHz | 0 to 15% | +14.67% | -1.55% | +1.28% | whole run; pending |
+| preset_freq_high (project row): the same against 238 MHz | 0 to 15% | +14.04% | -4.97% | +7.64% | whole run; pending (ss_cold: band not reached) |
+| cp_mismatch: mean + 3 sigma of 30 samples, extracted pump | 8% (stretch 3%) | 1.34 / 2.06% | 1.24 / 2.77% | 1.51 / 2.74% | whole run, -40 / 125 C; met, stretch met |
 | band_low, band_high: best code's margin, -40 / 125 C | 0% | low 60.1 / 27.6%, high 19.0 / 31.3% | low 9.0 / 28.5%, high -6.1 / 4.1% | low 53.8 / 19.5%, high 37.6 / 21.6% | whole run; band_high pending at ss_cold |
-| pm_low, pm_high: least phase margin over 16 points a band, edges included, extracted pump, 125 ns sampling delay | 45 deg | low 49.73, high 50.58 deg | low 50.33 deg, high not read | low 50.42, high 51.57 deg | signoff sims of 2edcfe3 (ss_cold low band from the log of a run that stopped on the high band); pm_low met, pm_high pending (ss_cold: the high band is not covered) |
-| supply_current: locked at 240 MHz, cycles 57 to 64 | 1,100 uA | 442.9 uA | | | clean-clone run of 063ecec, output 0.021% from 240 MHz; met |
+| pm_low, pm_high: least phase margin over 16 points a band, extracted pump, 125 ns sampling delay | 45 deg | low 49.73, high 50.58 deg | low 50.33 deg, high not read | low 50.42, high 51.57 deg | whole run; pm_low met, pm_high pending (ss_cold: no code covers the high band) |
+| supply_current: locked at 240 MHz, cycles 57 to 64 | 1,100 uA | 442.8 uA | | | whole run, output 0.062% from 240 MHz; met |
 | vco_start, -40 and 125 C | 0.35 V | 0 V | 0 V | 0 V | whole run; met (the ring runs on its floor current) |
 | idle_buffer_stability, extracted follower: least over four pump states and 0.35 to 0.75 V, -40 / 125 C | 60 deg | 81.1 / 71.3 deg | 86.2 / 75.9 deg | 76.1 / 66.8 deg | whole run; met |
-| preset_settled (project row) | 5 mV | 0.52 mV | 1.74 mV | 0.37 mV | sim of the corner-tracking replica (circuit of f0990dd); met |
+| preset_settled (project row) | 5 mV | 0.52 mV | 1.74 mV | 0.37 mV | whole run; met |
 | preset_follower_stability (project row), -40 / 125 C | 60 deg | 69.0 / 69.0 deg | 71.8 / 71.6 deg | 64.2 / 64.0 deg | whole run; met |
-| pfd_reset_delay (project row), extracted, -40 / 125 C | 250 to 500 ps | 334.4 / 364.8 ps | 437.0 / 477.1 ps | 269.4 / 281.3 ps | whole run; met |
-| pfd_skew (project row), extracted, -40 / 125 C | 30 ps | 11.8 / 15.3 ps | 15.6 / 19.7 ps | 10.8 / 13.3 ps | whole run; met |
+| pfd_reset_delay (project row), extracted, -40 / 125 C | 250 to 500 ps | 334.5 / 364.9 ps | 437.2 / 477.3 ps | 269.4 / 281.5 ps | whole run; met |
+| pfd_skew (project row), extracted, -40 / 125 C | 30 ps | 12.1 / 15.3 ps | 15.5 / 19.6 ps | 10.8 / 13.1 ps | whole run; met |
 | oneshot_width, oneshot_end (project rows), -40 / 125 C | 60 to 100 ns, end after 0 | 79.1 / 77.9 ns, end 18.9 ns or later at every corner | 80.8 / 78.4 ns | 77.9 / 75.5 ns | whole run; met |
-| logic_bit_exact: RTL against the bit-exact reference, words that differ | 0 | 0 of 36 | | | signoff sim of commit 8411791 (no corner); met |
-| logic_reset: output bits unknown after reset, Icarus | 0 | 0 of 5 | | | signoff sim of commit 8411791 (no corner); met |
-| flow_setup, flow_hold: routed logic, worst slack over the slow and fast corners with a 5% derate | 0 ns | setup 0.262 ns, hold 0.035 ns | | | signoff sim of the flow bench (commit 343afd7, no corner); met |
-| flow_violations: detailed route, antenna and KLayout DRC (density rules off) | 0 | 0 | | | same run; met |
-| flow_clock | 400 MHz | 400 MHz | | | same run; met |
+| logic_bit_exact: RTL against the bit-exact reference, words that differ | 0 | 0 of 36 | | | whole run (no corner); met |
+| logic_reset: output bits unknown after reset, Icarus | 0 | 0 of 5 | | | whole run (no corner); met |
+| flow_setup, flow_hold: routed logic, worst slack over the slow and fast corners with a 5% derate | 0 ns | setup 0.262 ns, hold 0.035 ns | | | whole run (no corner); met |
+| flow_violations: detailed route, antenna and KLayout DRC (density rules off) | 0 | 0 | | | whole run; met |
+| flow_clock | 400 MHz | 400 MHz | | | whole run; met |
 
-In the whole run of 5c61de4 the three tt mismatch samples of lock_high read the 8-cycle
-error at 0.202, 0.105 and 0.060%, so at the fast setting the tt reading of
-lock_high_typical was one draw from a spread that straddles the row, which is why each
-range's tt run now takes reltol 2e-3. In that run the third lock_low sample stopped with "Timestep too small"
-at 6.6 us at the fast setting and ran again at the gear fallback. The planted fault (the
-idle buffer's Miller capacitor a decade too small, now in the schematic and the drawing)
-was caught. The rows of the phase margin, the spurs, the model's agreement, the logic's
-bench and the flow have no bench yet (pending).
+The spur rows and the model's agreement have no bench yet (pending).
+
+In the whole run the two planted faults (the idle buffer's Miller capacitor a decade too
+small, and the divider's counter reloaded with the modulus instead of one less) were
+caught, and no lock run stopped or fell back to another setting. In the whole run of
+5c61de4 the three tt mismatch samples of lock_high read the 8-cycle error at 0.202, 0.105
+and 0.060% at the fast setting, so the tt reading of lock_high_typical was one draw from
+a spread that straddles the row, which is why each range's corner runs take reltol 2e-3.
 
 Crossed corners (`make crossed`, outside CI): the one-shot, idle follower, pump and
 idle-step benches held at all ten crossed corners on the circuit of 156e527, and
@@ -142,10 +130,11 @@ read 356 ppm at 5e-3 against 7.5 ppm at 2e-3. At 5e-3 the 32-cycle frequency sca
 about 160 ppm rms from run to run, so the freq rows of the samples remain draws, and no
 clean run shows that setting within 20 ppm.
 
-This split is at the edge of the CI time. Its clean-clone run (commit 0a452f0) took
-112 minutes in `signoff run`, and lock_high at tt alone took 104 minutes at 2e-3 in a
-signoff sim of the same commit on a lightly loaded machine, so that one run sets the
-whole run's length. Two cheaper splits were tried and not kept: running each transient
+This split is at the edge of the CI time: the whole run took 112.5 minutes in
+`signoff run` here (CPU time below), and the CI machine has run the same transients in
+less. The reference setting does not fit at all, because one lock_high run at it would
+take about 134 minutes (doc/failures.rst, "The clean setting does not fit the CI time").
+Two cheaper splits were tried and not kept: running each transient
 at 5e-3 until 20 us and at 2e-3 after it read lock_low at 0.172% (ss_cold) and 0.233%
 (ff_hot), because the switch steps the ring's numerical frequency and the loop acquires
 again; and reltol 3e-3 took as long as 2e-3 for lock_low (54 and 57 minutes at ff_hot
@@ -297,39 +286,37 @@ prints.
 
 ## CPU time
 
-Each run is one ngspice thread (a command bench's chain of them). `doc/cputable.py` over
-the whole run's folders (commit 5c61de4, 8 cores):
+Each run is one ngspice thread (a command bench's chain of them; the flow bench runs
+OpenROAD on two). `doc/cputable.py` over the whole run's folders (clean-clone `.ci/run`
+of commit 7990e05, 8 cores), as `.ci/run` printed it:
 
 | Bench | Runs | Each run (min) | Total (CPU min) |
 |---|---|---|---|
-| band | 6 | 7.0 to 11.3 | 52.0 |
-| cp | 180 | 0.0 to 0.3 | 15.4 |
-| idd | 1 | 21.3 | 21.3 |
-| idle_buf | 6 | 0.1 to 0.3 | 0.8 |
-| lock_high | 6 | 44.3 to 48.2 | 276.3 |
-| lock_low | 6 | 24.2 to 46.7 | 171.1 |
-| oneshot | 6 | 0.2 to 0.3 | 1.3 |
-| pfd | 6 | 0.1 | 0.8 |
-| preset | 3 | 0.0 to 0.7 | 0.8 |
+| band | 6 | 7.1 to 12.7 | 54.4 |
+| cp | 180 | 0.0 to 0.3 | 16.7 |
+| flow | 1 | 8.7 | 8.7 |
+| idd | 1 | 22.6 | 22.6 |
+| idle_buf | 6 | 0.1 to 0.4 | 1.1 |
+| lock_high | 6 | 51.2 to 91.3 | 400.7 |
+| lock_low | 6 | 33.5 to 55.4 | 260.9 |
+| logic | 1 | 0.1 | 0.1 |
+| oneshot | 6 | 0.2 to 0.3 | 1.4 |
+| pfd | 6 | 0.1 to 0.2 | 0.9 |
+| pm | 3 | 12.1 to 17.3 | 41.9 |
+| preset | 3 | 0.0 | 0.1 |
 | preset_buf | 6 | 0.0 | 0.2 |
-| vco_start | 6 | 0.1 to 0.3 | 1.3 |
-| idle_buf under fault idlebuf_small_miller_cap | 6 | 0.1 to 0.4 | 0.9 |
-| all | 238 | | 542.3 |
+| vco_start | 6 | 0.2 to 0.3 | 1.6 |
+| idle_buf under fault idlebuf_small_miller_cap | 6 | 0.1 to 0.4 | 1.2 |
+| logic under fault logic_reload_off_by_one | 1 | 0.1 | 0.1 |
+| all | 244 | | 812.6 |
 
-The longest lock_low run (46.7 minutes) is the mismatch sample that stopped at 6.6 us
-and ran again at the gear fallback. The whole `signoff run` took 74 minutes of the 75,
-against 107 of 108.6 in the rehearsal of commit 39aa764 (725 CPU minutes): no corner fell
-back this time, the curve deck reads a slow level twice instead of over 800 ns at 50 ps,
-and each lock transient took about a quarter less time (lock_high 44 to 48 minutes
-against 56 to 60). Which of the changes since that rehearsal made the lock transients
-faster was not isolated. `.ci/run` prints this table for the run it makes.
-
-That table is from the run before the split integration setting. The clean-clone run of
-commit 0a452f0, at the split, took 112 minutes in `signoff run` and did not print the
-table, because it failed on the pending list. Its longest job, lock_high at tt at
-reltol 2e-3, took 104 minutes in a signoff sim of that commit, and lock_low at 2e-3
-49 to 54 minutes (signoff sims of f0990dd and 0a452f0). In the clean-clone run of
-063ecec, with two more simulations on the machine for its second hour, the lock_low
-corner runs at 2e-3 took 69 to 73 minutes, lock_high at tt at 2e-3 107 minutes, the low-range samples at 5e-3 37 to 44
-minutes and the lock_high corner runs at 5e-3 74 and 76 minutes (the benches'
-`sim_wall_s`).
+The whole `signoff run` took 112.5 minutes. Its longest jobs are lock_high at tt and at
+ff_hot at reltol 2e-3 (87 and 88 minutes of simulation by the benches' `sim_wall_s`,
+91 minutes each with the trim search), which start first with the other corner runs.
+The low range's corner runs at 2e-3 took 47 to 51 minutes, its samples at 5e-3 29 to 31
+minutes, and lock_high's samples at 5e-3 48 to 53 minutes. The high range's second and
+third samples start only once the low range's corner runs end, because signoff takes the
+jobs in the order of the rows, so they and the supply-current run, which the rows put
+after the band and phase-margin runs, end the whole run. The CI run of commit f7d985c,
+which ran lock_high at ff_hot at 5e-3 and had no pm, logic or flow bench, took 4,951 s
+in all.
