@@ -131,8 +131,8 @@ about 160 ppm rms from run to run, so the freq rows of the samples remain draws,
 clean run shows that setting within 20 ppm.
 
 This split is at the edge of the CI time: the whole run took 112.5 minutes in
-`signoff run` here (CPU time below), and the CI machine has run the same transients in
-less. The reference setting does not fit at all, because one lock_high run at it would
+`signoff run` here (CPU time below), where the CI run of commit f7d985c, with lock_high
+at ff_hot at 5e-3 and without the pm, logic and flow benches, took 82 minutes in all. The reference setting does not fit at all, because one lock_high run at it would
 take about 134 minutes (doc/failures.rst, "The clean setting does not fit the CI time").
 Two cheaper splits were tried and not kept: running each transient
 at 5e-3 until 20 us and at 2e-3 after it read lock_low at 0.172% (ss_cold) and 0.233%
