@@ -31,25 +31,8 @@ UNIT_GAIN = 10.17e6 * PLAN_R1 / FILTER_R1
 
 
 def control_for(vctrls, freqs, target):
-    """Control voltage where the piecewise-linear curve through the points reaches target.
-
-    Points past the first one that does not rise are dropped, because the limit flattens
-    the curve near VDD at the high codes."""
-    vctrls = np.asarray(vctrls, dtype=float)
-    freqs = np.asarray(freqs, dtype=float)
-    if vctrls.ndim != 1 or vctrls.shape != freqs.shape or vctrls.size < 2:
-        raise ValueError("need two or more control voltages, each with one frequency")
-    if not (np.all(np.isfinite(vctrls)) and np.all(np.isfinite(freqs))):
-        raise ValueError("points must be finite")
-    order = np.argsort(vctrls)
-    vctrls, freqs = vctrls[order], freqs[order]
-    if np.any(np.diff(vctrls) <= 0):
-        raise ValueError("control voltages repeat")
-    falls = np.nonzero(np.diff(freqs) <= 0)[0]
-    if falls.size:
-        vctrls, freqs = vctrls[: falls[0] + 1], freqs[: falls[0] + 1]
-    if freqs.size < 2:
-        raise ValueError("the curve does not rise with the control voltage")
+    """Control voltage where the piecewise-linear curve through the rising points reaches target."""
+    vctrls, freqs = trim.rising_part(vctrls, freqs, 2)
     if not freqs[0] <= target <= freqs[-1]:
         raise ValueError(f"{target / 1e6:.1f} MHz lies outside {freqs[0] / 1e6:.1f} to {freqs[-1] / 1e6:.1f} MHz")
     return float(np.interp(target, freqs, vctrls))

@@ -2,7 +2,7 @@
 
 import numpy as np
 
-from meas import loopbreak
+from meas import loopbreak, trim
 
 
 def open_loop(freq, transimpedance, icp, kvco, ratio, delay):
@@ -51,25 +51,10 @@ def least(margins):
 
 
 def slope_at(vctrls, freqs, vctrl):
-    """VCO gain in Hz/V at vctrl, from central differences on a sampled curve.
-
-    Points past the first one that does not rise are dropped, as band.control_for does,
-    because the V2I limit flattens the top of the curve."""
-    vctrls = np.asarray(vctrls, dtype=float)
-    freqs = np.asarray(freqs, dtype=float)
-    if vctrls.ndim != 1 or vctrls.shape != freqs.shape or vctrls.size < 3:
-        raise ValueError("need three or more control voltages, each with one frequency")
-    if not (np.all(np.isfinite(vctrls)) and np.all(np.isfinite(freqs)) and np.isfinite(vctrl)):
+    """VCO gain in Hz/V at vctrl, from central differences on the rising part of a sampled curve."""
+    if not np.isfinite(vctrl):
         raise ValueError("points must be finite")
-    order = np.argsort(vctrls)
-    vctrls, freqs = vctrls[order], freqs[order]
-    if np.any(np.diff(vctrls) <= 0):
-        raise ValueError("control voltages repeat")
-    falls = np.nonzero(np.diff(freqs) <= 0)[0]
-    if falls.size:
-        vctrls, freqs = vctrls[: falls[0] + 1], freqs[: falls[0] + 1]
-    if vctrls.size < 3:
-        raise ValueError("fewer than three rising points")
+    vctrls, freqs = trim.rising_part(vctrls, freqs, 3)
     if not vctrls[0] <= vctrl <= vctrls[-1]:
         raise ValueError(f"{vctrl:.3f} V lies outside the rising curve, {vctrls[0]:.3f} to {vctrls[-1]:.3f} V")
     return float(np.interp(vctrl, vctrls, np.gradient(freqs, vctrls)))

@@ -2,6 +2,29 @@
 
 import math
 
+import numpy as np
+
+
+def rising_part(vctrls, freqs, least):
+    """The sampled curve sorted by control voltage, cut before the first point that does
+    not rise, because the V2I limit flattens the top of the curve at the high codes."""
+    vctrls = np.asarray(vctrls, dtype=float)
+    freqs = np.asarray(freqs, dtype=float)
+    if vctrls.ndim != 1 or vctrls.shape != freqs.shape or vctrls.size < least:
+        raise ValueError(f"need {least} or more control voltages, each with one frequency")
+    if not (np.all(np.isfinite(vctrls)) and np.all(np.isfinite(freqs))):
+        raise ValueError("points must be finite")
+    order = np.argsort(vctrls)
+    vctrls, freqs = vctrls[order], freqs[order]
+    if np.any(np.diff(vctrls) <= 0):
+        raise ValueError("control voltages repeat")
+    falls = np.nonzero(np.diff(freqs) <= 0)[0]
+    if falls.size:
+        vctrls, freqs = vctrls[: falls[0] + 1], freqs[: falls[0] + 1]
+    if vctrls.size < least:
+        raise ValueError(f"fewer than {least} rising points")
+    return vctrls, freqs
+
 
 def margin_pct(f_low_edge, f_high_edge, band_low, band_high):
     """Percent margin of one code: how far f(0.35 V) sits below the band's bottom and
