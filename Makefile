@@ -1,5 +1,5 @@
 # fracn: build, typical lock and tests
-.PHONY: all lock test crossed clean
+.PHONY: all lock test crossed bottoms clean
 
 all: logic logic-netlist layout extracted
 
@@ -30,6 +30,11 @@ test: all
 CROSSED_BENCHES := cp idle_buf idle_step pfd oneshot band vco_start preset preset_buf
 crossed: all
 	for bench in $(CROSSED_BENCHES); do signoff sim benches/crossed.toml $$bench --samples 0 || exit 1; done
+
+# lock at the lowest integer word of each range, at the three corners, outside CI
+bottoms: all
+	FRACN_LOCK_SETTING=whole signoff sim benches/bottoms.toml lock_low_bottom --samples 0
+	FRACN_LOCK_SETTING=whole signoff sim benches/bottoms.toml lock_high_bottom --samples 0
 
 clean:
 	rm -rf build

@@ -18,9 +18,13 @@ from band import FILTER_R1  # noqa: E402
 from vcocurve import run_deck, stdcell_spice, vco_curve  # noqa: E402
 
 # range, integer, fraction, stop time, band edges
+# The bottom cases lock at the lowest integer word of each range (62 and 122 MHz), where
+# N is half that at the top and the loop gain about twice.
 CASES = {
     "low": dict(range_bit=0, n_int=29, frac=32768, stop=32.5e-6, band=(60e6, 120e6)),
     "high": dict(range_bit=1, n_int=59, frac=32768, stop=32.5e-6, band=(120e6, 240e6)),
+    "low_bottom": dict(range_bit=0, n_int=15, frac=32768, stop=32.5e-6, band=(60e6, 120e6)),
+    "high_bottom": dict(range_bit=1, n_int=30, frac=32768, stop=32.5e-6, band=(120e6, 240e6)),
     "idd": dict(range_bit=1, n_int=60, frac=0, stop=lock.IDD_SPAN[1] + 0.05e-6, band=(120e6, 240e6)),
 }
 
@@ -42,7 +46,7 @@ def whole_run_setting(mode, corner, seed):
     """Integration setting of one lock run in the whole run."""
     if seed:
         return TRAP_5E3
-    if mode == "low" or (mode == "high" and corner != "ss_cold"):
+    if mode in ("low", "low_bottom", "high_bottom") or (mode == "high" and corner != "ss_cold"):
         return TRAP_2E3
     return TRAP_5E3
 
@@ -132,7 +136,7 @@ def kvco(range_bit, code, vctrl, workdir):
 def main():
     mode = sys.argv[1] if len(sys.argv) > 1 else ""
     if mode not in CASES:
-        raise SystemExit("usage: lock.py low|high|idd")
+        raise SystemExit("usage: lock.py " + "|".join(CASES))
     case = dict(CASES[mode], name=mode)
     env = os.environ
     workdir = Path(env["SIGNOFF_DIR"])

@@ -102,3 +102,19 @@ def test_a_third_stop_or_another_error_fails(logic_so, monkeypatch):
     with pytest.raises(RuntimeError):
         lock.run_lock(logic_so, case, 1, lock_env(), lock.TRAP_5E3)
     assert len(calls) == 1
+
+
+def test_band_bottoms_run_at_2e3_at_every_corner():
+    for corner in ("tt", "ss_cold", "ff_hot"):
+        assert whole("low_bottom", corner) == lock.TRAP_2E3
+        assert whole("high_bottom", corner) == lock.TRAP_2E3
+
+
+def test_band_bottoms_lock_at_the_lowest_word_of_each_range():
+    for mode, target in (("low_bottom", 62e6), ("high_bottom", 122e6), ("low", 118e6), ("high", 238e6)):
+        case = lock.CASES[mode]
+        frequency = 4e6 * (case["n_int"] + case["frac"] / 65536)
+        assert frequency == pytest.approx(target)
+        low, high = case["band"]
+        assert low <= frequency <= high
+    assert lock.CASES["low_bottom"]["range_bit"] == 0 and lock.CASES["high_bottom"]["range_bit"] == 1
