@@ -97,6 +97,10 @@ project's pending list gives the reason and the attempts made.
 
 .. include:: datasheet_figures.rst
 
+The lock and 32-cycle frequency rows of the low range are read at n_int 29 and frac
+32768 (118 MHz), and those of the high range at n_int 59 and frac 32768 (238 MHz), the
+tops of the bands. At the bottoms of the bands the lock row is not met (Known limits).
+
 Lock from power-up
 ------------------
 
@@ -125,6 +129,12 @@ The PFD, charge pump and idle follower are drawn, and the rest is schematic.
 Known limits
 ------------
 
+At the bottom of each band (n_int 15 and 30, frac 32768, 62 and 122 MHz) the loop
+carries about 1.7 times the gain of the top, and the lock row fails there. The worst
+8-cycle error from 24 us read 0.358%, 0.235% and 0.200% in the low range and 0.101%,
+0.118% and 0.079% in the high range at tt, ss_cold and ff_hot, against 0.1% (signoff
+sims of the benches of ``make bottoms``, circuit of commit 671505a, schematic with the
+extracted PFD, pump and follower). CI does not run these benches.
 The high range does not reach 238 MHz at the slow and cold corner, so the loop cannot
 lock there and the high band's phase margin has no figure, and the preset lands outside
 its 0 to 15% window at that corner. The spurs and the model's agreement have no bench

@@ -689,6 +689,74 @@ A start voltage that read below zero
    either side of zero. Fix: the bench reads the ramp source's own level at the first
    full-swing cycle, which is exactly zero before the ramp starts.
 
+Lock at the band bottoms
+   The lock row names both ranges and the mid fractional word, so it binds at every
+   integer word, and the lock benches read it only at n_int 29 and 59 (118 and 238 MHz).
+   The lock benches ``lock_low_bottom`` and ``lock_high_bottom`` of
+   ``benches/bottoms.toml`` (``make bottoms``) lock at n_int 15 and 30 with frac 32768
+   (62 and 122 MHz). At the whole run's setting (trapezoidal steps, reltol 2e-3) on the
+   circuit of commit 671505a (signoff sim, schematic with the PFD, pump and idle follower
+   from their extraction), the band search's codes read (at ss_cold code 3 misses the
+   high band's top, band_high, but covers 122 MHz):
+
+   ============================  ==========  =========  ===========  ==========  ===============
+   Run                           8-cycle     32-cycle   crossover    Kvco        preset
+   ============================  ==========  =========  ===========  ==========  ===============
+   lock_low_bottom, tt, code 3   0.358%      160.8 ppm  309.9 kHz    393 MHz/V   +118% of target
+   lock_low_bottom, ss_cold, 3   0.235%      43.2 ppm   260.9 kHz    331 MHz/V   +87% of target
+   lock_low_bottom, ff_hot, 0    0.200%      42.1 ppm   181.0 kHz    230 MHz/V   +93% of target
+   lock_high_bottom, tt, code 3  0.1009%     39.4 ppm   298.5 kHz    745 MHz/V   +122% of target
+   lock_high_bottom, ss_cold, 3  0.118%      34.1 ppm   245.0 kHz    611 MHz/V   +84% of target
+   lock_high_bottom, ff_hot, 1   0.0788%     5.5 ppm    224.5 kHz    560 MHz/V   +110% of target
+   ============================  ==========  =========  ===========  ==========  ===============
+
+   Cause, as far as it was found: N at a band bottom is half that at the top and the
+   VCO gain at the chosen code hardly changes (the curve of code 3 in the low range,
+   vco_curve at tt, reads 31.4, 47.7, 66.7, 87.5, 109.2 and 131.4 MHz from 0.35 to 0.60 V,
+   about 390 MHz/V at 62 MHz against 445 at 118 MHz), so Icp R1 Kvco/N and the crossover
+   are about 1.7 times those at the top, and each VCO cycle of the modulator's phase
+   error is twice as long a share of the 2 us window. The low range's error swings
+   between -0.36% and +0.21% from 24 to 32 us while the loop's 32-cycle mean stays
+   within 161 ppm, so it is a floor in steady operation, not the tail of acquisition
+   from the preset (which is aimed at the band top and starts the loop 118% above a
+   bottom target; the windows are within 0.33% from 14 us on). At ff_hot code 0 gives
+   the low bottom a crossover of 181 kHz, that of the low top at tt (184.2 kHz, 0.0956%
+   in the whole run of 7990e05), and it still reads 0.200%: at a given crossover the
+   bottom's error is about twice the top's, as the longer VCO cycle would give.
+
+   An exploratory per-reference-cycle linear loop in Python (bit-exact modulator, impulse
+   pump charge, exact filter; not committed) gave medians over 27-window blocks of the
+   worst 8-cycle error of 1,320 ppm at the low bottom against 320 ppm at the top, 820 ppm
+   with R1 at 0.8 times and C1, C2 and R3 at 1.5 times, and 454 ppm only with a V2I of
+   square-law shape (Kvco rising as the root of f) together with R1 at 0.65 times. The
+   transistor runs read about 1.7 times that model. A square-law V2I with the present
+   gain at the band top needs an overdrive of about 0.53 V there (2f/Kvco at 118 MHz and
+   445 MHz/V), which with the input device's threshold puts the top near 0.9 V, above
+   the 0.35 to 0.75 V control range (estimate, not simulated), so it was not drawn.
+
+   Three filters were tried on lock_low_bottom at tt, same setting and code 3, each
+   keeping the zero R1 C1 near 53 kHz (runs on copies of the circuit, not kept):
+
+   ====  =========================================================  ========  =========  =========
+   Try   Filter                                                     8-cycle   32-cycle   crossover
+   ====  =========================================================  ========  =========  =========
+   1     R1 2.5 kohm (0.65x), C1 1,166 pF, C2 23.4 pF, R3 123 kohm  0.290%    164 ppm    202 kHz
+   2     R1 3.07 kohm (0.8x), C1 1,166 pF, C2 23.4 pF, R3 123 kohm  0.192%    6.7 ppm    248 kHz
+   3     R1 1.92 kohm (0.5x), C1 1,554 pF, C2 31.2 pF, R3 164 kohm  0.266%    185 ppm    155 kHz
+   ====  =========================================================  ========  =========  =========
+
+   The floor fell by at most half while the crossover fell by up to half, not as the
+   linear model predicts, and the slower loops of tries 1 and 3 were still acquiring at
+   16 to 20 us (-0.5% and -3.8% at 16 us). No try met 0.1%, each moves the top crossovers
+   further below fref/15 than they are, and a 0.5 times R1 doubles C1's 0.52 mm^2, so
+   none was kept. Not fixed: the miss stands in the pending list (part
+   ``lock_band_bottoms``) with the figures above, and the datasheet says that the band
+   bottoms fail the row. What was not tried: a V2I whose gain falls toward the bottom of
+   each band within the present control range, and a search of why the transistor floor
+   hardly follows the loop's bandwidth. The bottom benches are not in the whole run,
+   whose last clean-clone run took 117.6 of CI's 120 minutes on the slower machine class,
+   and six more lock transients do not fit.
+
 Logic flow
 ----------
 

@@ -256,6 +256,10 @@ Two commands do everything, from a fresh clone:
 | `make test` | Builds everything, runs the Python tests of the measurements and the logic, then `signoff run` on `signoff/fracn.toml` over every corner, mismatch sample and planted fault, with the three drawn blocks' configurations run beside it and their logs printed after it. |
 
 `.ci/run` installs what these need (Debian and PyPI packages) and runs `make test`.
+`make bottoms` locks each range at its lowest integer word (n_int 15 and 30, 62 and
+122 MHz, mid fractional word) at the three corners (`benches/bottoms.toml`). It is not
+part of CI, because its six lock transients do not fit the CI time; the low range's
+bottom misses the 0.1% row, and both rows stand in the pending list.
 `make crossed` runs each short block bench at the crossed corners of
 `benches/crossed.toml` (slow transistors hot at 1.32 V, fast ones cold at 1.08 V, the
 skewed corners at both ends, passives against transistors). It is not part of CI.
@@ -285,6 +289,12 @@ prints.
 | `doc/` | Design review, design failures, plots and the scripts that make them |
 
 ## CPU time
+
+Machines differ by up to about 1.9 times in speed. Lock_low at tt at the whole run's
+setting (`/usr/bin/time` around `signoff sim`, same circuit at commits dadadff and 671505a) took 2,562 CPU
+seconds on one machine and 1,571 on another, against 1,366 on the faster machine class,
+so the first was of the slower class, on which the whole run of dadadff took 117.6 of
+CI's 120 minutes, and the second within 1.15 times of the faster class.
 
 Each run is one ngspice thread (a command bench's chain of them; the flow bench runs
 OpenROAD on two). `doc/cputable.py` over the whole run's folders (clean-clone `.ci/run`
