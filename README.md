@@ -294,7 +294,10 @@ Machines differ by up to about 1.9 times in speed. Lock_low at tt at the whole r
 setting (`/usr/bin/time` around `signoff sim`, same circuit at commits dadadff and 671505a) took 2,562 CPU
 seconds on one machine and 1,571 on another, against 1,366 on the faster machine class,
 so the first was of the slower class, on which the whole run of dadadff took 117.6 of
-CI's 120 minutes, and the second within 1.15 times of the faster class.
+CI's 120 minutes, and the second within 1.15 times of the faster class. On the second
+machine the clean-clone `.ci/run` of commit ac4b2ee took 58.5 minutes and 24,783 CPU
+seconds in all (`/usr/bin/time`), and its fracn run 410.3 CPU minutes over the same 244
+runs as the table below, which was measured on the slower class and sets the budget.
 
 Each run is one ngspice thread (a command bench's chain of them; the flow bench runs
 OpenROAD on two). `doc/cputable.py` over the whole run's folders (clean-clone `.ci/run`
