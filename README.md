@@ -260,7 +260,9 @@ Two commands do everything, from a fresh clone:
 122 MHz, mid fractional word) at the three corners (`benches/bottoms.toml`). It is not
 part of CI, because its six lock transients do not fit the CI time; the low range's
 bottom misses the 0.1% row at all three corners and the high range's at tt and ss_cold
-(schematic, `doc/failures.rst`), and both rows stand in the pending list.
+(signoff sims of these benches, circuit of commit 671505a, schematic with the extracted
+PFD, pump and follower; doc/failures.rst, "Lock at the band bottoms"). One pending
+entry, `lock_band_bottoms`, holds both ranges' misses.
 `make crossed` runs each short block bench at the crossed corners of
 `benches/crossed.toml` (slow transistors hot at 1.32 V, fast ones cold at 1.08 V, the
 skewed corners at both ends, passives against transistors). It is not part of CI.
