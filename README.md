@@ -301,6 +301,11 @@ CI's 120 minutes, and the second within 1.15 times of the faster class. On the s
 machine the clean-clone `.ci/run` of commit ac4b2ee took 58.5 minutes and 24,783 CPU
 seconds in all (`/usr/bin/time`), and its fracn run 410.3 CPU minutes over the same 244
 runs as the table below, which was measured on the slower class and sets the budget.
+On a third machine the clean-clone `.ci/run` of commit ed2dad4 took 53.5 minutes and
+22,210 CPU seconds in all (`/usr/bin/time`), its fracn run 369.3 CPU minutes by
+`doc/cputable.py`, and lock_low at tt 1,439 s in its run folder (one ngspice thread
+among eight on eight cores; a folder's time span, not `/usr/bin/time`), so that
+machine is of the faster class.
 
 Each run is one ngspice thread (a command bench's chain of them; the flow bench runs
 OpenROAD on two). `doc/cputable.py` over the whole run's folders (clean-clone `.ci/run`
