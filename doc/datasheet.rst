@@ -78,9 +78,10 @@ Operating conditions
    * - Output load
      - 200 fF
 
-Every figure below holds at the three corners of the sign-off: typical (tt, 1.2 V,
+Every figure below was read at the three corners of the sign-off: typical (tt, 1.2 V,
 27 C), slow and cold (ss, 1.08 V, -40 C, high resistors and capacitors) and fast and
-hot (ff, 1.32 V, 125 C, low resistors and capacitors).
+hot (ff, 1.32 V, 125 C, low resistors and capacitors). Not every row holds at all
+three: the table marks each miss "unmet, pending", and Known limits says why.
 
 Figures
 -------
